@@ -1,0 +1,216 @@
+// -----------------------------------------------------------------------------
+// calibration.sv    boot calibration of the latch-up threshold
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module calibration (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trip,
+    output logic [4:0] code,
+    output logic       mask,
+    output logic       done,
+    output logic       fail
+);
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+
+    localparam logic [4:0] RESET_CODE   = 5'd16;
+    localparam logic [4:0] MAX_CODE     = 5'd31;
+    localparam logic [4:0] SETTLE_MIN   = 5'd16;
+    localparam logic [4:0] SETTLE_LIMIT = 5'd30;
+    localparam logic [2:0] QUIET_CYCLES = 3'd4;
+    localparam logic [3:0] WATCH_CYCLES = 4'd10;
+    localparam logic [5:0] MARGIN       = 6'd2;
+
+    typedef enum logic [2:0] {
+        START,
+        SETTLE,
+        WATCH,
+        DECIDE,
+        RELEASE,
+        FINISHED
+    } state_t;
+
+    // -------------------------------------------------------------------------
+    // Reset synchroniser
+    // -------------------------------------------------------------------------
+
+    // Asserted at once, released on the second clock edge, so the first state
+    // change never races the bench's reset edge.
+    logic reset_meta, reset_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Trip synchroniser and quiet counter
+    // -------------------------------------------------------------------------
+
+    logic       trip_meta, trip_sync;
+    logic [2:0] quiet;
+    logic       quiet_done;
+
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync) begin
+            trip_meta <= 1'b0;
+            trip_sync <= 1'b0;
+            quiet     <= 3'd0;
+        end else begin
+            trip_meta <= trip;
+            trip_sync <= trip_meta;
+            if (trip_sync)
+                quiet <= 3'd0;
+            else if (quiet != QUIET_CYCLES)
+                quiet <= quiet + 3'd1;
+        end
+    end
+
+    // quiet counts low samples up to the last edge, so this edge makes four
+    // when it is one short and trip_sync is still low
+    assign quiet_done = !trip_sync && (quiet >= QUIET_CYCLES - 3'd1);
+
+    // -------------------------------------------------------------------------
+    // Search state
+    // -------------------------------------------------------------------------
+
+    state_t     state;
+    logic [4:0] count;
+    logic [2:0] bit_index;
+    logic [4:0] kept;
+    logic       any_trip;
+    logic       final_trial;
+    logic       tripped;
+    logic       failed;
+
+    // Successive approximation for the highest code that trips: a trial sets
+    // the bit under test on top of the bits kept so far and keeps it when the
+    // trial trips. After five trials kept + 1 is the lowest clean code. When
+    // no trial trips at all, codes 1, 2, 4, 8 and 16 were clean and the
+    // workload is taken as absent.
+    logic [4:0] bit_mask;
+    logic [4:0] kept_next;
+    logic [5:0] result_wide;
+    logic [4:0] result;
+
+    assign bit_mask    = 5'd1 << bit_index;
+    assign kept_next   = tripped ? (kept | bit_mask) : kept;
+    assign result_wide = {1'b0, kept_next} + 6'd1 + MARGIN;
+    assign result      = result_wide[5] ? MAX_CODE : result_wide[4:0];
+
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync) begin
+            state       <= START;
+            count       <= 5'd0;
+            bit_index   <= 3'd4;
+            kept        <= 5'd0;
+            any_trip    <= 1'b0;
+            final_trial <= 1'b0;
+            tripped     <= 1'b0;
+            failed      <= 1'b0;
+            code        <= RESET_CODE;
+            mask        <= 1'b0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+        end else begin
+            case (state)
+
+                // first trial at the top bit
+                START: begin
+                    mask  <= 1'b1;
+                    code  <= RESET_CODE;
+                    count <= 5'd0;
+                    state <= SETTLE;
+                end
+
+                // settle for at least SETTLE_MIN cycles and a quiet trip
+                SETTLE: begin
+                    if (count + 5'd1 == SETTLE_LIMIT) begin
+                        tripped <= 1'b1;
+                        state   <= DECIDE;
+                    end else if (count + 5'd1 >= SETTLE_MIN && quiet_done) begin
+                        count <= 5'd0;
+                        state <= WATCH;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                // The watch ends on the first trip, because the outcome is
+                // then known and the time saved keeps the worst case short.
+                WATCH: begin
+                    if (trip_sync) begin
+                        tripped <= 1'b1;
+                        state   <= DECIDE;
+                    end else if (count + 5'd1 == {1'b0, WATCH_CYCLES}) begin
+                        state <= DECIDE;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                // next code, final trial or exit
+                DECIDE: begin
+                    count <= 5'd0;
+                    if (final_trial) begin
+                        if (tripped) begin
+                            failed <= 1'b1;
+                            code   <= MAX_CODE;
+                        end
+                        state <= RELEASE;
+                    end else begin
+                        kept     <= kept_next;
+                        any_trip <= any_trip | tripped;
+                        if (bit_index != 3'd0) begin
+                            bit_index <= bit_index - 3'd1;
+                            code      <= kept_next | (bit_mask >> 1);
+                            state     <= SETTLE;
+                        end else if (!(any_trip | tripped)) begin
+                            failed <= 1'b1;
+                            code   <= RESET_CODE;
+                            state  <= RELEASE;
+                        end else if (kept_next == MAX_CODE) begin
+                            failed <= 1'b1;
+                            code   <= MAX_CODE;
+                            state  <= RELEASE;
+                        end else begin
+                            final_trial <= 1'b1;
+                            code        <= result;
+                            state       <= SETTLE;
+                        end
+                    end
+                    tripped <= 1'b0;
+                end
+
+                // Mask falls only while the one-shot is idle. A code 31 that
+                // trips on every pulse never lets it idle, so the wait is
+                // bounded like a settle and the guard is armed regardless.
+                RELEASE: begin
+                    if (quiet_done || count + 5'd1 == SETTLE_LIMIT) begin
+                        mask  <= 1'b0;
+                        done  <= 1'b1;
+                        fail  <= failed;
+                        state <= FINISHED;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                FINISHED: ;
+
+                default: state <= START;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,355 @@
+// -----------------------------------------------------------------------------
+// calibration_tb.sv    self-checking testbench of the calibration logic
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module calibration_tb;
+
+    // -------------------------------------------------------------------------
+    // Timing and guard model constants
+    // -------------------------------------------------------------------------
+
+    localparam real CLOCK_PERIOD    = 100.0;
+    localparam real PULSE_OFFSET    = 50.0;     // workload pulse after each rising edge
+    localparam real TRIP_DELAY      = 40.0;     // pulse start to trip flag
+    localparam real BASE_MA         = 12.0;     // threshold of code 0
+    localparam real OFF_NOMINAL     = 1000.0;
+    localparam real OFF_MAXIMUM     = 1400.0;
+    localparam real COMPARATOR_FALL = 300.0;    // the one-shot times from the comparator fall
+    localparam real TIME_LIMIT      = 22000.0;
+    localparam real TIMEOUT         = 60000.0;
+    localparam real TRIP_LOW_FLOOR  = 200.0;    // two synchroniser cycles
+    localparam int  LATE_ONSET      = 23;       // pulses, the latest that a watch still sees
+
+    localparam logic [4:0] RESET_CODE = 5'd16;
+
+    // -------------------------------------------------------------------------
+    // Device under test
+    // -------------------------------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       trip;
+    logic [7:0] outputs;
+    logic [4:0] code;
+    logic       mask, done, fail;
+
+    calibration_cosim dut (
+        .in  ({clk, rst_n, trip}),
+        .out (outputs)
+    );
+
+    assign code = outputs[7:3];
+    assign mask = outputs[2];
+    assign done = outputs[1];
+    assign fail = outputs[0];
+
+    always #(CLOCK_PERIOD / 2.0) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Behavioural guard
+    // -------------------------------------------------------------------------
+
+    // Each workload pulse is compared with the threshold of the code in force.
+    // A trip holds the flag for the off-time and every later trip restarts it.
+    real    peak_ma;
+    real    step_ma;
+    real    off_time;
+    real    late_extra_ma;
+    integer onset_pulses;
+    integer pulses_at_code;
+    logic   workload_on;
+    logic   stale_trips;
+    integer trip_event;
+    integer case_number;
+    real    last_trip_fall;
+
+    function automatic real threshold_ma(input logic [4:0] value);
+        return BASE_MA + value * step_ma;
+    endfunction
+
+    function automatic real present_peak_ma();
+        return dut.core.final_trial ? peak_ma + late_extra_ma : peak_ma;
+    endfunction
+
+    task automatic fire_trip(input real hold, input integer owner);
+        integer event_id;
+        trip_event = trip_event + 1;
+        event_id   = trip_event;
+        #(TRIP_DELAY);
+        if (owner == case_number) begin
+            trip = 1'b1;
+            #(hold);
+            if (owner == case_number && event_id == trip_event) begin
+                trip           = 1'b0;
+                last_trip_fall = $realtime;
+            end
+        end
+    endtask
+
+    // The stale trip is forced on the pulse of a decision cycle, which is the
+    // last pulse before the code changes. A clean final trial keeps its code.
+    // It holds for the slowest comparator fall plus the longest off-time, which
+    // outlasts the sixteen-cycle settle.
+    logic code_changes_next;
+
+    assign code_changes_next = dut.core.state == dut.core.DECIDE
+                               && !(dut.core.final_trial && !dut.core.tripped);
+
+    // A marginal code can need a few pulses before it trips, which onset_pulses
+    // models by ignoring the first pulses after each code change.
+    always @(code or posedge rst_n) pulses_at_code = 0;
+
+    always @(posedge clk) begin
+        #(PULSE_OFFSET);
+        pulses_at_code = pulses_at_code + 1;
+        if (rst_n === 1'b1) begin
+            if (stale_trips && code_changes_next)
+                fork fire_trip(COMPARATOR_FALL + OFF_MAXIMUM, case_number); join_none
+            else if (workload_on && pulses_at_code > onset_pulses
+                     && present_peak_ma() > threshold_ma(code))
+                fork fire_trip(off_time, case_number); join_none
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Monitors
+    // -------------------------------------------------------------------------
+
+    integer failures        = 0;
+    integer unknown_outputs = 0;
+    logic   mask_fall_seen;
+    logic   mask_fall_busy;
+
+    // every output bit at every clock edge, reset included
+    always @(posedge clk or negedge clk) begin
+        if ($isunknown(outputs)) begin
+            foreach (outputs[index])
+                if ($isunknown(outputs[index]))
+                    unknown_outputs = unknown_outputs + 1;
+            $display("FAIL unknown output %b at %0t", outputs, $time);
+        end
+    end
+
+    always @(negedge mask) begin
+        if (rst_n === 1'b1) begin
+            mask_fall_seen = 1'b1;
+            if (trip || $realtime - last_trip_fall < TRIP_LOW_FLOOR)
+                mask_fall_busy = 1'b1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Expected result
+    // -------------------------------------------------------------------------
+
+    // done rises at every exit, and fail marks the three failed ones
+
+    function automatic integer lowest_clean_code();
+        for (integer value = 0; value < 32; value++)
+            if (!(workload_on && peak_ma > threshold_ma(value[4:0])))
+                return value;
+        return 32;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // One calibration
+    // -------------------------------------------------------------------------
+
+    real worst_time = 0.0;
+
+    task automatic check(input string name, input logic condition, input string detail);
+        if (!condition) begin
+            failures = failures + 1;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    task automatic start_reset();
+        case_number    = case_number + 1;
+        trip           = 1'b0;
+        last_trip_fall = -1.0e9;
+        rst_n          = 1'b0;
+        #1;
+        check("reset pattern", outputs === {RESET_CODE, 3'b000},
+              $sformatf("outputs %b during reset", outputs));
+        repeat (5) @(posedge clk);
+        check("reset hold", outputs === {RESET_CODE, 3'b000},
+              $sformatf("outputs %b after five reset cycles", outputs));
+        #30;
+    endtask
+
+    task automatic calibrate(
+        input string  name,
+        input real    peak,
+        input real    step,
+        input real    hold,
+        input logic   workload,
+        input logic   stale,
+        input real    late_extra,
+        input integer onset,
+        input integer expected_code,
+        input logic   expected_fail
+    );
+        real    start_time, elapsed;
+        integer errors_before;
+        logic   busy_allowed;
+
+        peak_ma        = peak;
+        step_ma        = step;
+        off_time       = hold;
+        workload_on    = workload;
+        stale_trips    = stale;
+        late_extra_ma  = late_extra;
+        onset_pulses   = onset;
+        mask_fall_seen = 1'b0;
+        mask_fall_busy = 1'b0;
+        errors_before  = failures;
+
+        start_reset();
+        rst_n      = 1'b1;
+        start_time = $realtime;
+
+        fork
+            wait (done === 1'b1);
+            #(TIMEOUT);
+        join_any
+        disable fork;
+        elapsed = $realtime - start_time;
+
+        // A code 31 that trips on every pulse never lets the one-shot idle,
+        // so only that exit may unmask while the trip flag is high.
+        busy_allowed = expected_fail && expected_code == 31 && late_extra == 0.0;
+
+        check(name, done === 1'b1, "done never rose");
+        check(name, fail === expected_fail,
+              $sformatf("fail %b, expected %b", fail, expected_fail));
+        check(name, code === expected_code[4:0],
+              $sformatf("code %0d, expected %0d", code, expected_code));
+        check(name, mask === 1'b0, "mask still set");
+        check(name, mask_fall_seen || (expected_fail && !workload), "mask never rose and fell");
+        check(name, !mask_fall_busy || busy_allowed, "mask fell while the one-shot ran");
+        check(name, elapsed <= TIME_LIMIT,
+              $sformatf("calibration took %0.1f us", elapsed / 1000.0));
+        if (elapsed > worst_time)
+            worst_time = elapsed;
+
+        repeat (20) @(posedge clk);
+        check(name, code === expected_code[4:0] && done === 1'b1 && mask === 1'b0,
+              "result not held");
+
+        $display("%s %-31s peak %5.2f mA step %4.2f mA off %4.0f ns onset %2d: code %2d fail %b in %4.1f us",
+                 failures == errors_before ? "PASS" : "FAIL", name, peak, step, hold, onset,
+                 code, fail, elapsed / 1000.0);
+    endtask
+
+    task automatic calibrate_search(input string name, input real peak, input real step,
+                                    input real hold, input logic stale, input integer onset);
+        integer lowest, expected_code;
+        logic   expected_fail;
+
+        peak_ma     = peak;
+        step_ma     = step;
+        workload_on = 1'b1;
+        lowest      = lowest_clean_code();
+
+        if (lowest <= 1) begin
+            expected_code = RESET_CODE;
+            expected_fail = 1'b1;
+        end else if (lowest == 32) begin
+            expected_code = 31;
+            expected_fail = 1'b1;
+        end else begin
+            expected_code = lowest + 2 > 31 ? 31 : lowest + 2;
+            expected_fail = 1'b0;
+        end
+
+        calibrate(name, peak, step, hold, 1'b1, stale, 0.0, onset, expected_code, expected_fail);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    real steps [3] = '{1.07, 1.39, 1.98};
+
+    initial begin
+        case_number  = 0;
+        trip_event   = 0;
+        onset_pulses = 0;
+        trip         = 1'b0;
+        rst_n        = 1'b0;
+
+        // normal search over workload and step
+        foreach (steps[index])
+            for (real peak = 12.31; peak < 80.0; peak += 0.83)
+                calibrate_search("search", peak, steps[index], OFF_NOMINAL, 1'b0, 0);
+
+        for (real peak = 20.17; peak < 30.0; peak += 1.1)
+            calibrate_search("search long off-time", peak, 1.39, OFF_MAXIMUM, 1'b0, 0);
+
+        // workload absent
+        foreach (steps[index])
+            calibrate("no trip at any code", 24.0, steps[index], OFF_NOMINAL, 1'b0, 1'b0,
+                      0.0, 0, RESET_CODE, 1'b1);
+
+        // workload above every threshold
+        foreach (steps[index])
+            calibrate("every code trips", 90.0, steps[index], OFF_NOMINAL, 1'b1, 1'b0,
+                      0.0, 0, 31, 1'b1);
+        calibrate("every code trips long off-time", 90.0, 1.39, OFF_MAXIMUM, 1'b1, 1'b0,
+                  0.0, 0, 31, 1'b1);
+
+        // final trial trips after the workload grows
+        calibrate("final trial trips", 24.0, 1.39, OFF_NOMINAL, 1'b1, 1'b0, 10.0, 0, 31, 1'b1);
+        calibrate("final trial trips long off-time", 24.0, 1.98, OFF_MAXIMUM, 1'b1, 1'b0,
+                  10.0, 0, 31, 1'b1);
+
+        // trip that needs several pulses at a code
+        foreach (steps[index])
+            for (real peak = 15.13; peak < 50.0; peak += 3.7)
+                calibrate_search("late onset", peak, steps[index], OFF_NOMINAL, 1'b0,
+                                 LATE_ONSET);
+
+        // stale trip before each code change
+        foreach (steps[index])
+            for (real peak = 14.05; peak < 60.0; peak += 2.9)
+                calibrate_search("stale trip at maximum off-time", peak, steps[index],
+                                 OFF_MAXIMUM, 1'b1, 0);
+
+        // reset in the middle of a search
+        peak_ma       = 24.0;
+        step_ma       = 1.39;
+        off_time      = OFF_NOMINAL;
+        late_extra_ma = 0.0;
+        onset_pulses  = 0;
+        workload_on   = 1'b1;
+        stale_trips   = 1'b0;
+        start_reset();
+        rst_n = 1'b1;
+        #7333;
+        rst_n = 1'b0;
+        #1;
+        check("reset during search", outputs === {RESET_CODE, 3'b000},
+              $sformatf("outputs %b one nanosecond into reset", outputs));
+        $display("%s reset during search", outputs === {RESET_CODE, 3'b000} ? "PASS" : "FAIL");
+        calibrate_search("search after reset", 24.0, 1.39, OFF_NOMINAL, 1'b0, 0);
+
+        // summary
+        check("calibration time", worst_time <= TIME_LIMIT, "limit exceeded");
+        $display("%s worst calibration time %0.1f us against %0.1f us",
+                 worst_time <= TIME_LIMIT ? "PASS" : "FAIL", worst_time / 1000.0,
+                 TIME_LIMIT / 1000.0);
+        check("reset test", unknown_outputs == 0, "unknown outputs seen");
+        $display("%s reset test, outputs checked at every clock edge",
+                 unknown_outputs == 0 ? "PASS" : "FAIL");
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
+        if (failures > 0)
+            $fatal(1, "calibration testbench failed");
+        $finish;
+    end
+
+endmodule
