@@ -1,0 +1,153 @@
+* guard.sp    calibration, boot workload and two latch events
+
+.include $ROOT/benches/include/supply.sp
+.include $ROOT/benches/include/codes.sp
+.include $ROOT/benches/include/scr.sp
+.include $ROOT/benches/include/calibration.sp
+.include $ROOT/cells/delis.sp
+
+* ------------------------------------------------------------------------------
+* Schedule
+* ------------------------------------------------------------------------------
+* Calibration ends by 27 us at the latest. The boot workload then runs 100
+* cycles, and two SCR triggers follow under the 10 mA load. A third trigger
+* recloses onto the running workload.
+.param tcal_start = 5u
+.param twork_on   = 28u
+.param twork_off  = 38u
+.param tlatch1    = 40u
+.param tlatch2    = 60u
+.param tbusy_on   = 78u
+.param tlatch3    = 80u
+.param tstop      = 90u
+
+* trigger, about 43 mA for 90 ns
+.param vtrig = 5
+.param ttrig = 90n
+.param rtrig = 100
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+xsupply  vdd       bench_supply
+xcore    vdd_core vref  bench_core
+
+xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+vheader  vdd_dut vdd_dom  0
+xdomain  vdd_dom vss_dom  bench_domain
+xload    vdd_dom vss_dom  bench_load iload=10m
+
+* boot workload, during calibration, for 100 cycles, then again for the third event
+venable  enable 0  pwl(0 1  {twork_off} 1  {twork_off+10n} 0  {tbusy_on} 0  {tbusy_on+10n} 1)
+xwork    vdd_dom vss_dom enable  bench_workload
+
+* bench SCR and its three triggers
+xscr     vdd_dom vss_dom trigger  bench_scr
+vtrigger trigger_src 0  pwl(0 0
++ {tlatch1} 0 {tlatch1+5n} {vtrig} {tlatch1+ttrig} {vtrig} {tlatch1+ttrig+5n} 0
++ {tlatch2} 0 {tlatch2+5n} {vtrig} {tlatch2+ttrig} {vtrig} {tlatch2+ttrig+5n} 0
++ {tlatch3} 0 {tlatch3+5n} {vtrig} {tlatch3+ttrig} {vtrig} {tlatch3+ttrig+5n} 0)
+rtrigger trigger_src trigger  {rtrig}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.option method=gear reltol=1e-4
+.csparam tcal_start = {tcal_start}
+.csparam twork_on = {twork_on}
+.csparam twork_off = {twork_off}
+.csparam tlatch1 = {tlatch1}
+.csparam tlatch2 = {tlatch2}
+.csparam tbusy_on = {tbusy_on}
+.csparam tlatch3 = {tlatch3}
+.csparam tstop = {tstop}
+.csparam vsupply = {vdd}
+.save v(vdd) v(vdd_dom) v(vss_dom) v(trip) v(cal_done) v(cal_fail) i(vheader)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(mask)
+
+.control
+set num_threads=1
+tran 2n $&tstop
+
+let vdom = v(vdd_dom) - v(vss_dom)
+let ihdr = i(vheader)
+let vgood = 0.95 * vsupply
+
+* calibration result
+meas tran tdone when v(cal_done)=0.6 rise=1
+meas tran calfail max v(cal_fail) from=27u to=28u
+meas tran caldone min v(cal_done) from=27u to=28u
+let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
+meas tran calcode find code at=27.9u
+echo "cal_code = $&calcode"
+echo "cal_done_us = $&tdone"
+
+* header openings during 100 workload cycles
+let n = length(time)
+let tripped = v(trip) gt 0.6
+let rising = (tripped[1,n-1] - tripped[0,n-2]) gt 0.5
+let window = (time[1,n-1] gt twork_on) * (time[1,n-1] lt twork_off)
+let opens = mean(rising * window) * (n-1)
+echo "opens = $&opens"
+
+* two latch events under the 10 mA load, then one with the workload running
+let cleared = 0
+let worst_stop = 0
+let worst_recover = 0
+foreach event 1 2 3
+  if $event = 1
+    let tlatch = tlatch1
+    let tnext = tlatch2
+  end
+  if $event = 2
+    let tlatch = tlatch2
+    let tnext = tbusy_on
+  end
+  if $event = 3
+    let tlatch = tlatch3
+    let tnext = tstop
+  end
+  let tfrom = tlatch
+  meas tran tcut when ihdr=1m fall=1 from=$&tfrom
+  meas tran ttrip when v(trip)=0.6 rise=1 from=$&tfrom
+  let stop_ns = (tcut - tlatch) * 1e9
+  let tfrom = ttrip
+  meas tran tback when vdom=$&vgood rise=1 from=$&tfrom
+  let recover_us = (tback - ttrip) * 1e6
+  let tfrom = tlatch
+  meas tran ipeak max ihdr from=$&tfrom to=$&ttrip
+  let tfrom = tback + 2u
+  let tto = tnext
+  meas tran iafter avg ihdr from=$&tfrom to=$&tto
+  meas tran retrip max v(trip) from=$&tfrom to=$&tto
+  let peak_ma = ipeak * 1e3
+  let after_ma = iafter * 1e3
+  echo "event $event: stop $&stop_ns ns, recovery $&recover_us us, peak $&peak_ma mA, after $&after_ma mA, trip after $&retrip V"
+  if $event < 3
+    if stop_ns > worst_stop
+      let worst_stop = stop_ns
+    end
+    if recover_us > worst_recover
+      let worst_recover = recover_us
+    end
+    if (stop_ns < 1000) & (recover_us < 5) & (retrip < 0.3)
+      let cleared = cleared + 1
+    end
+  else
+    echo "busy_recover_us = $&recover_us"
+    let busy_retrips = retrip gt 0.3
+    echo "busy_retrips = $&busy_retrips"
+  end
+  unlet tcut ttrip tback ipeak iafter retrip
+end
+
+echo "stop_ns = $&worst_stop"
+echo "recover_us = $&worst_recover"
+if (caldone > 0.6) & (calfail < 0.3)
+  echo "events_cleared = $&cleared"
+else
+  echo "guard bench: calibration had not ended cleanly by 27 us, so no event counts as cleared"
+  echo "events_cleared = 0"
+end
+.endc
+.end

@@ -1,0 +1,83 @@
+* trip.sp    static trip current before and after calibration
+
+.include $ROOT/benches/include/supply.sp
+.include $ROOT/benches/include/codes.sp
+.include $ROOT/benches/include/calibration.sp
+.include $ROOT/cells/delis.sp
+
+* ------------------------------------------------------------------------------
+* Schedule
+* ------------------------------------------------------------------------------
+* A 2 mA/us ramp at the reset code, calibration under the boot workload, then
+* the same ramp at the calibrated code with the workload off.
+.param traw_start = 6u
+.param traw_end   = 29u
+.param tcal_start = 35u
+.param twork_on   = 34u
+.param twork_off  = 58u
+.param tcal_check = 57.5u
+.param tramp_start = 59u
+.param tramp_end  = 79u
+.param tstop      = 80u
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+xsupply  vdd       bench_supply
+xcore    vdd_core vref  bench_core
+
+xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+vheader  vdd_dut vdd_dom  0
+xdomain  vdd_dom vss_dom  bench_domain
+
+* ramped domain load, in mA as a control voltage
+* The load folds back below 0.3 V like the shared loads.
+vramp    ramp 0  pwl(0 10  {traw_start} 10  {traw_end} 56  {traw_end+100n} 10
++ {tramp_start} 10  {tramp_end} 50  {tramp_end+100n} 10)
+bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
+
+venable  enable 0  pwl(0 0  {twork_on} 0  {twork_on+10n} 1  {twork_off} 1  {twork_off+10n} 0)
+xwork    vdd_dom vss_dom enable  bench_workload
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.option method=gear reltol=1e-4
+.csparam traw_start = {traw_start}
+.csparam traw_end = {traw_end}
+.csparam tcal_start = {tcal_start}
+.csparam twork_on = {twork_on}
+.csparam twork_off = {twork_off}
+.csparam tcal_check = {tcal_check}
+.csparam tramp_start = {tramp_start}
+.csparam tramp_end = {tramp_end}
+.csparam tstop = {tstop}
+.save v(vdd_dom) v(vss_dom) v(trip) v(cal_done) v(cal_fail) v(ramp) i(vheader)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+
+.control
+set num_threads=1
+tran 2n $&tstop
+
+* before calibration, at the reset code
+meas tran traw when v(trip)=0.6 rise=1 from=$&traw_start to=$&traw_end
+meas tran raw_now find v(ramp) at=traw
+echo "raw_ma = $&raw_now"
+
+* calibration
+meas tran calfail max v(cal_fail) from=$&tcal_check to=$&twork_off
+meas tran caldone max v(cal_done) from=$&tcal_check to=$&twork_off
+let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
+meas tran calcode find code at=$&tcal_check
+echo "cal_code = $&calcode"
+
+* after calibration
+meas tran ttrip when v(trip)=0.6 rise=1 from=$&tramp_start to=$&tramp_end
+meas tran trip_now find v(ramp) at=ttrip
+if (caldone > 0.6) & (calfail < 0.3)
+  echo "trip_ma = $&trip_now"
+else
+  echo "trip bench: calibration did not end cleanly, so the calibrated trip is not reported"
+end
+.endc
+.end
