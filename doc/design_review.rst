@@ -1,0 +1,187 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings of the plan and their fixes
+.. ----------------------------------------------------------------------------
+
+======================
+DELIS design review
+======================
+
+1 Findings
+==========
+
+The plan was read against the specification by readings that had no part in
+it, before any design work. Each reading worked concrete cases by hand and
+reported only faults that it could show with a failing case. A second reading
+of the plan added case S1. Nothing in either review was simulated. The table
+below gives each finding with the fix taken and the bench or run that covers
+it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A single current-limited gate pull-down, sized for 3 V/us through the
+       header's own overlap, leaves 0.8 to 1.9 us of dead time and a triode
+       tail of up to 3.4 us, so recovery takes 5.3 to 8.4 us at ss.
+     - serious
+     - Three-step release in the driver: a fast pull to a replica level set
+       by one header unit, a 10 uA ramp into a 1.8 pF cmim Miller capacitor,
+       and a strong pull-down once the gate leaves the Miller plateau.
+     - reclose bench at tt, ss_cold, ss_hot and ff_hot (section 2); recovery
+       and function rows of the guard bench at every corner
+   * - R2
+     - With no workload no trial trips, the search ends at code 0 and the
+       result (code 3) trips below 18 mA, yet done rises. The old fail exit to
+       code 31 trips above 45 mA.
+     - serious
+     - A search with no trip sets fail and keeps code 16 with mask 0. Code 31
+       is used only when code 31 or the final trial trips. The trip bench
+       calibrates under the boot workload with the 1 nF domain.
+     - Icarus testbench cases "no trip" and "every code trips"; threshold
+       rows at every corner and over 20 seeds
+   * - R3
+     - With vdd up and vdd_core at 0 each cross-coupled shifter is in an
+       arbitrary state, so mask can read 1 and two select lines can both be
+       high.
+     - serious
+     - Each level shifter has ratioed keepers that set the reset pattern
+       (code 16, mask 0) during the vdd ramp, and the driver qualifies mask
+       with a vdd_core-present detector.
+     - powerup bench at ss_cold and ff_hot (section 2)
+   * - R4
+     - A fixed 20-cycle wait can read a stale trip from the previous trial,
+       which in the final trial sends the result to code 31.
+     - moderate
+     - Each trial waits at least 16 cycles and then until the synchronised
+       trip has been low for 4 cycles; 30 cycles count as a trip.
+     - Icarus testbench case with a 1.7 us stale trip before every code
+       change; guard bench calibration at ss_hot
+   * - R5
+     - A 60 ns filter plus the rest of the path puts the boot crest near
+       21 mA and the calibrated trip near 22.2 mA at ss_hot.
+     - moderate
+     - 40 ns filter; the whole sense path is held near 80 ns.
+     - threshold and threshold_mismatch rows
+   * - R6
+     - A flat extraction with 2000 footer fingers makes the guard and trip
+       runs 20 to 50 minutes long.
+     - moderate
+     - One trip run on the extracted core is timed before the layout key is
+       set; the footer may be drawn as a few multi-finger devices.
+     - open, the core is not drawn yet
+   * - R7
+     - With the OTA input wells at their sources the output-side input device
+       falls into triode with its gate near 0 V.
+     - note
+     - The input pair's wells go to vdd.
+     - loop bench at every corner
+   * - R8
+     - A bench SCR with silicon-like temperature behaviour does not latch at
+       -40 C and 3.0 V once its emitter resistance keeps 3.6 V under 150 mA.
+     - moderate
+     - The latched current is held at tt across supply, a separate row asks
+       for a latch at every corner, and the on-resistance sits outside the
+       regenerative loop.
+     - scr_latched and scr_latches rows of the scr bench
+   * - S1
+     - After a cut at ff_hot the domain resumes its workload while the header
+       recloses. 8 mA of inrush on top of the workload's filtered crest
+       exceeds the two or three steps of margin, so the guard trips again
+       without end.
+     - serious
+     - The converter lowers its gain to 0.75 while the driver's reclose
+       signal is high, so the threshold rises by a third during the release
+       and stays below 45 mA.
+     - own rows recovery_busy and reclose_busy (third event of the guard
+       bench, with the boot workload running) at every corner; reclose bench
+       with the workload at the four corners
+
+2 Recorded runs
+===============
+
+The reclose and powerup benches have no rows. ``make reclose`` and
+``make powerup`` run them and write their figures to ``build/records``. The
+figures below are from the schematic.
+
+The reclose bench drives the driver and header alone, with the 1 nF domain, a
+10 mA load and a 100 to 135 mA stand-in latch during the cut. Recovery is
+counted from the trip flag to the domain at 95% of vdd. The last column is the
+peak header current during the release with the boot workload running
+(``workload=1``), against about 50 mA once settled. These figures are from
+``make reclose`` on the first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cut (ns)
+     - off-time (us)
+     - dead time (ns)
+     - ramp (V/us)
+     - recovery (us)
+     - inrush (mA)
+     - peak with workload (mA)
+   * - tt
+     - 1.97
+     - 0.98
+     - 89
+     - 4.69
+     - 1.92
+     - 4.78
+     - 49.7
+   * - ss_cold
+     - 2.05
+     - 1.13
+     - 124
+     - 3.41
+     - 2.31
+     - 3.47
+     - 55.6
+   * - ss_hot
+     - 2.91
+     - 1.23
+     - 138
+     - 3.39
+     - 2.50
+     - 3.49
+     - 48.6
+   * - ff_hot
+     - 2.10
+     - 0.88
+     - 38
+     - 6.33
+     - 1.62
+     - 6.47
+     - 50.8
+
+The powerup bench holds vdd_core at 0 for 15 us while vdd ramps, and triggers
+the SCR at 10 us, so the guard runs on the unpowered reset pattern of its level
+shifters alone. Recovery is counted here from the cut, because the trip flag
+has no supply. The after column is the header current once the domain is back,
+which is the 10 mA load alone when the SCR has let go. These figures are from
+``make powerup`` on the first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shifter outputs off their rail
+     - cut (ns)
+     - recovery (us)
+     - after (mA)
+   * - ss_cold
+     - 0
+     - 49.4
+     - 2.36
+     - 10.0
+   * - ff_hot
+     - 0
+     - 35.5
+     - 1.54
+     - 10.1
