@@ -55,7 +55,7 @@ reclose: $(RECORDS)/records.toml
 	  signoff sim $< reclose --corner $$corner --at workload=1; \
 	done 2>&1 | tee $(RECORDS)/reclose.txt
 
-powerup: rtl $(RECORDS)/records.toml
+powerup: $(RECORDS)/records.toml rtl
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $< powerup --corner $$corner; \
 	done 2>&1 | tee $(RECORDS)/powerup.txt
