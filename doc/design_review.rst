@@ -114,7 +114,7 @@ The reclose bench drives the driver and header alone, with the 1 nF domain, a
 counted from the trip flag to the domain at 95% of vdd. The last column is the
 peak header current during the release with the boot workload running
 (``workload=1``), against about 50 mA once settled. These figures are from
-``make reclose`` on the first cut.
+``make reclose`` at commit 82fc1d9.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,8 @@ the SCR at 10 us, so the guard runs on the unpowered reset pattern of its level
 shifters alone. Recovery is counted here from the cut, because the trip flag
 has no supply. The after column is the header current once the domain is back,
 which is the 10 mA load alone when the SCR has let go. These figures are from
-``make powerup`` on the first cut.
+``make powerup`` at commit 82fc1d9 with the Makefile's powerup recipe mended
+(the circuits and benches unchanged).
 
 .. list-table::
    :header-rows: 1

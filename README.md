@@ -32,8 +32,9 @@ inside ngspice through d_cosim with Icarus.
 ## Results
 
 The table gives the first cut's figures. Every figure comes from the
-schematic, with estimated wire loads, in one `signoff run signoff/delis.toml`
-of commit e58855e on 8 cores (report in `build/signoff/delis/report.json`).
+schematic, with estimated wire loads, in one `make check` (the project's tests
+and `signoff run signoff/delis.toml`) of commit 82fc1d9 on 8 cores, in a fresh
+clone (report in `build/signoff/delis/report.json`).
 No block is drawn or modelled yet. That run ended SIGNOFF OPEN, because the
 model, the logic bench around it and the flow are not built (see
 `signoff/pending`).
@@ -61,9 +62,11 @@ model, the logic bench around it and the flow are not built (see
 | model_agreement, model_repeated, logic_bench | | | | | | not built |
 | flow_routed, flow_slack_slow, flow_slack_fast | | | | | | not built |
 
-Wall time on 8 cores: 35 minutes for the spec check of that run (2079 s), 38
-minutes for `make signoff`, against a target of 30 minutes. The 20-seed
-threshold run of the trip bench takes most of it.
+Wall time on 8 cores: 30 minutes for `make check` in that run (1778 s, of
+which the spec check took 1776 s), against a target of 30 minutes; a
+single-threaded `make reclose` shared the cores for part of it at low
+priority. `.ci/run` adds only its tool checks to this. The 20-seed threshold
+run of the trip bench takes most of the time.
 
 ## Commands
 
