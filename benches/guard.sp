@@ -119,10 +119,13 @@ foreach event 1 2 3
   let tfrom = tback + 2u
   let tto = tnext
   meas tran iafter avg ihdr from=$&tfrom to=$&tto
-  meas tran retrip max v(trip) from=$&tfrom to=$&tto
+  * trips after this one: rising edges of the flag from just after the trip
+  * to the next event, so a trip during the release ramp counts as well
+  let after = (time[1,n-1] gt (ttrip + 1e-8)) * (time[1,n-1] lt tnext)
+  let retrips = mean(rising * after) * (n-1)
   let peak_ma = ipeak * 1e3
   let after_ma = iafter * 1e3
-  echo "event $event: stop $&stop_ns ns, recovery $&recover_us us, peak $&peak_ma mA, after $&after_ma mA, trip after $&retrip V"
+  echo "event $event: stop $&stop_ns ns, recovery $&recover_us us, peak $&peak_ma mA, after $&after_ma mA, trips after $&retrips"
   if $event < 3
     if stop_ns > worst_stop
       let worst_stop = stop_ns
@@ -130,15 +133,14 @@ foreach event 1 2 3
     if recover_us > worst_recover
       let worst_recover = recover_us
     end
-    if (stop_ns < 1000) & (recover_us < 5) & (retrip < 0.3)
+    if (stop_ns < 1000) & (recover_us < 5) & (retrips < 0.5)
       let cleared = cleared + 1
     end
   else
     echo "busy_recover_us = $&recover_us"
-    let busy_retrips = retrip gt 0.3
-    echo "busy_retrips = $&busy_retrips"
+    echo "busy_retrips = $&retrips"
   end
-  unlet tcut ttrip tback ipeak iafter retrip
+  unlet tcut ttrip tback ipeak iafter after retrips
 end
 
 echo "stop_ns = $&worst_stop"
