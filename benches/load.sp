@@ -11,7 +11,7 @@ xsupply  vdd       bench_supply
 xcore    vdd_core vref  bench_core
 xcodes   code4 code3 code2 code1 code0 mask vdd_core  bench_codes
 
-xdut     vdd 0 vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+xdut     vdd 0 vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
 xdomain  vdd_dom vss_dom  bench_domain
 xload    vdd_dom vss_dom  bench_load iload=10m
 ctrip    trip 0  20f

@@ -36,7 +36,7 @@ rlatch     dom latch_drain  20
 * Driver and its inputs
 * ------------------------------------------------------------------------------
 
-xdriver    cmp mask mask_b gate replica dom trip reclose vdd vdd_core 0  driver
+xdriver    cmp mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
 
 * comparator output, 200 ns pulse with 5 ns edges
 vcmp       cmp_raw 0  pulse(0 {vdd} {t_trip} 5n 5n 200n 1)

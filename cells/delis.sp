@@ -2,7 +2,7 @@
 * delis.sp    top cell of the latch-up guard
 * ------------------------------------------------------------------------------
 
-.subckt delis vdd vss vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip
+.subckt delis vdd vss vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed
 
 * ------------------------------------------------------------------------------
 * Sense path
@@ -20,7 +20,7 @@ xcmp     vsense vth cmp vdd vss  comparator
 * ------------------------------------------------------------------------------
 * Switch
 * ------------------------------------------------------------------------------
-xdriver  cmp mask_h mask_hb gate replica vdd_dom trip reclose vdd vdd_core vss  driver
+xdriver  cmp mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core vss  driver
 xheader  vdd_dom gate replica vdd  header
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * driver.sp    header gate driver, one-shot and soft release
 * ------------------------------------------------------------------------------
 
-.subckt driver cmp mask mask_b gate replica vdd_dom trip reclose vdd vdd_core vss
+.subckt driver cmp mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -175,10 +175,21 @@ xprec2     reclose rec_n vdd vdd     sg13_hv_pmos  w=4u l=0.4u
 xnrec2     reclose rec_n vss vss     sg13_hv_nmos  w=2u l=0.45u
 
 * trip flag on vdd_core
-* hv devices because the input swings to vdd. The p is wider because it sees
-* only vdd_core of drive.
-xptrip     trip hold_b vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
-xntrip     trip hold_b vss vss            sg13_hv_nmos  w=1u l=0.45u
+* Two inverters from hold, so the flag reads 0 while vdd is down and every
+* driver node sits at 0. hv devices because the first input swings to vdd.
+* The p devices are wider because they see only vdd_core of drive.
+xptrip1    trip_b hold vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
+xntrip1    trip_b hold vss vss            sg13_hv_nmos  w=1u l=0.45u
+xptrip2    trip trip_b vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
+xntrip2    trip trip_b vss vss            sg13_hv_nmos  w=1u l=0.45u
+
+* armed flag on vdd_core
+* High once the final latch is set, that is with the header fully on or
+* masked on. It reads 0 without vdd, and falls during every off-time.
+xparmed1   armed_b final vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
+xnarmed1   armed_b final vss vss            sg13_hv_nmos  w=1u l=0.45u
+xparmed2   armed armed_b vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
+xnarmed2   armed armed_b vss vss            sg13_hv_nmos  w=1u l=0.45u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -201,5 +212,7 @@ cw_final   final vss      10f
 cw_final_b final_b vss    10f
 cw_low     low vss        5f
 cw_core    core_off vss   5f
+cw_trip_b  trip_b vss     5f
+cw_armed_b armed_b vss    5f
 
 .ends driver

@@ -8,6 +8,7 @@ module calibration (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       trip,
+    input  logic       armed,
     output logic [4:0] code,
     output logic       mask,
     output logic       done,
@@ -27,6 +28,7 @@ module calibration (
     localparam logic [5:0] MARGIN       = 6'd2;
 
     typedef enum logic [2:0] {
+        WAIT_ARMED,
         START,
         SETTLE,
         WATCH,
@@ -81,6 +83,22 @@ module calibration (
     assign quiet_done = !trip_sync && (quiet >= QUIET_CYCLES - 3'd1);
 
     // -------------------------------------------------------------------------
+    // Armed synchroniser
+    // -------------------------------------------------------------------------
+
+    logic armed_meta, armed_sync;
+
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync) begin
+            armed_meta <= 1'b0;
+            armed_sync <= 1'b0;
+        end else begin
+            armed_meta <= armed;
+            armed_sync <= armed_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Search state
     // -------------------------------------------------------------------------
 
@@ -110,7 +128,7 @@ module calibration (
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            state       <= START;
+            state       <= WAIT_ARMED;
             count       <= 5'd0;
             bit_index   <= 3'd4;
             kept        <= 5'd0;
@@ -124,6 +142,14 @@ module calibration (
             fail        <= 1'b0;
         end else begin
             case (state)
+
+                // The search waits for the guard's armed flag, because the
+                // one-shot holds the header off while vdd comes up and a
+                // trial would read that hold as a trip.
+                WAIT_ARMED: begin
+                    if (armed_sync)
+                        state <= START;
+                end
 
                 // first trial at the top bit
                 START: begin
@@ -208,7 +234,7 @@ module calibration (
 
                 FINISHED: ;
 
-                default: state <= START;
+                default: state <= WAIT_ARMED;
             endcase
         end
     end

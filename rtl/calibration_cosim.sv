@@ -5,16 +5,17 @@
 `timescale 1ns / 1ps
 
 // The XSPICE node lists map most significant bit first, so the instance reads
-// [clk rst_n trip] and [code4 code3 code2 code1 code0 mask done fail].
+// [clk rst_n trip armed] and [code4 code3 code2 code1 code0 mask done fail].
 module calibration_cosim (
-    input  logic [2:0] in,
+    input  logic [3:0] in,
     output logic [7:0] out
 );
 
     calibration core (
-        .clk   (in[2]),
-        .rst_n (in[1]),
-        .trip  (in[0]),
+        .clk   (in[3]),
+        .rst_n (in[2]),
+        .trip  (in[1]),
+        .armed (in[0]),
         .code  (out[7:3]),
         .mask  (out[2]),
         .done  (out[1]),

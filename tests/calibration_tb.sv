@@ -21,6 +21,7 @@ module calibration_tb;
     localparam real TIMEOUT         = 60000.0;
     localparam real TRIP_LOW_FLOOR  = 200.0;    // two synchroniser cycles
     localparam int  LATE_ONSET      = 23;       // pulses, the latest that a watch still sees
+    localparam real RELEASE_TIME    = 1500.0;   // soft release after the power-up hold
 
     localparam logic [4:0] RESET_CODE = 5'd16;
 
@@ -31,12 +32,13 @@ module calibration_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       trip;
+    logic       armed;
     logic [7:0] outputs;
     logic [4:0] code;
     logic       mask, done, fail;
 
     calibration_cosim dut (
-        .in  ({clk, rst_n, trip}),
+        .in  ({clk, rst_n, trip, armed}),
         .out (outputs)
     );
 
@@ -64,6 +66,9 @@ module calibration_tb;
     integer trip_event;
     integer case_number;
     real    last_trip_fall;
+    logic   vdd_up;
+    real    vdd_lead;
+    logic   flag_without_vdd;
 
     function automatic real threshold_ma(input logic [4:0] value);
         return BASE_MA + value * step_ma;
@@ -104,7 +109,7 @@ module calibration_tb;
     always @(posedge clk) begin
         #(PULSE_OFFSET);
         pulses_at_code = pulses_at_code + 1;
-        if (rst_n === 1'b1) begin
+        if (rst_n === 1'b1 && vdd_up) begin
             if (stale_trips && code_changes_next)
                 fork fire_trip(COMPARATOR_FALL + OFF_MAXIMUM, case_number); join_none
             else if (workload_on && pulses_at_code > onset_pulses
@@ -131,6 +136,12 @@ module calibration_tb;
             $display("FAIL unknown output %b at %0t", outputs, $time);
         end
     end
+
+    logic mask_before_armed;
+
+    always @(posedge mask)
+        if (!armed)
+            mask_before_armed = 1'b1;
 
     always @(negedge mask) begin
         if (rst_n === 1'b1) begin
@@ -169,6 +180,8 @@ module calibration_tb;
     task automatic start_reset();
         case_number    = case_number + 1;
         trip           = 1'b0;
+        armed          = 1'b1;
+        vdd_up         = 1'b1;
         last_trip_fall = -1.0e9;
         rst_n          = 1'b0;
         #1;
@@ -205,10 +218,13 @@ module calibration_tb;
         onset_pulses   = onset;
         mask_fall_seen = 1'b0;
         mask_fall_busy = 1'b0;
+        mask_before_armed = 1'b0;
         errors_before  = failures;
 
         start_reset();
-        rst_n      = 1'b1;
+        rst_n = 1'b1;
+        if (vdd_lead > 0.0)
+            power_up_late();
         start_time = $realtime;
 
         fork
@@ -230,6 +246,7 @@ module calibration_tb;
         check(name, mask === 1'b0, "mask still set");
         check(name, mask_fall_seen || (expected_fail && !workload), "mask never rose and fell");
         check(name, !mask_fall_busy || busy_allowed, "mask fell while the one-shot ran");
+        check(name, !mask_before_armed, "mask rose before the guard was armed");
         check(name, elapsed <= TIME_LIMIT,
               $sformatf("calibration took %0.1f us", elapsed / 1000.0));
         if (elapsed > worst_time)
@@ -242,6 +259,27 @@ module calibration_tb;
         $display("%s %-31s peak %5.2f mA step %4.2f mA off %4.0f ns onset %2d: code %2d fail %b in %4.1f us",
                  failures == errors_before ? "PASS" : "FAIL", name, peak, step, hold, onset,
                  code, fail, elapsed / 1000.0);
+    endtask
+
+    // vdd_core and reset ahead of vdd. Without vdd the guard is not armed and
+    // its flag reads flag_without_vdd. When vdd comes up the one-shot holds the
+    // header off for the off-time and the release, and the flag shows it.
+    task automatic power_up_late();
+        armed  = 1'b0;
+        vdd_up = 1'b0;
+        trip   = flag_without_vdd;
+        #(vdd_lead);
+        check("power-up order", outputs === {RESET_CODE, 3'b000},
+              $sformatf("outputs %b before vdd", outputs));
+        vdd_up = 1'b1;
+        trip   = 1'b1;
+        #(OFF_NOMINAL + RELEASE_TIME);
+        check("power-up order", outputs === {RESET_CODE, 3'b000},
+              $sformatf("outputs %b during the power-up hold", outputs));
+        trip           = 1'b0;
+        last_trip_fall = $realtime;
+        #(CLOCK_PERIOD);
+        armed = 1'b1;
     endtask
 
     task automatic calibrate_search(input string name, input real peak, input real step,
@@ -279,6 +317,10 @@ module calibration_tb;
         trip_event   = 0;
         onset_pulses = 0;
         trip         = 1'b0;
+        armed        = 1'b1;
+        vdd_up       = 1'b1;
+        vdd_lead     = 0.0;
+        flag_without_vdd = 1'b0;
         rst_n        = 1'b0;
 
         // normal search over workload and step
@@ -317,6 +359,19 @@ module calibration_tb;
             for (real peak = 14.05; peak < 60.0; peak += 2.9)
                 calibrate_search("stale trip at maximum off-time", peak, steps[index],
                                  OFF_MAXIMUM, 1'b1, 0);
+
+        // vdd_core and reset ahead of vdd
+        foreach (steps[index]) begin
+            vdd_lead = 3000.0;
+            calibrate_search("vdd 3 us late", 24.0, steps[index], OFF_NOMINAL, 1'b0, 0);
+            vdd_lead = 7000.0;
+            calibrate_search("vdd 7 us late", 24.0, steps[index], OFF_NOMINAL, 1'b0, 0);
+            flag_without_vdd = 1'b1;
+            calibrate_search("vdd 7 us late, flag high", 24.0, steps[index], OFF_MAXIMUM,
+                             1'b1, 0);
+            flag_without_vdd = 1'b0;
+        end
+        vdd_lead = 0.0;
 
         // reset in the middle of a search
         peak_ma       = 24.0;

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * nodes shared with the deck
-*   trip, vdd_core                      read
+*   trip, armed, vdd_core               read
 *   code4 to code0, mask                driven through 1 kohm each
 *   cal_done, cal_fail                  driven through 1 kohm each
 * Every other node begins with cal_.
@@ -17,10 +17,14 @@
 * Clock and reset
 * ------------------------------------------------------------------------------
 
-* 10 MHz clock, 1 ns edges
-vcal_clk   cal_clk_src 0  pulse(0 {vdd_core} 0 1n 1n 49n 100n)
-rcal_clk   cal_clk_src cal_clk  50
-ccal_clk   cal_clk 0  10f                   $ estimated wire load
+* 10 MHz clock, 1 ns edges, rising at 0, 100 ns, ...
+* The clock drives the logic alone, so it is a digital source. An analog pulse
+* would set four breakpoints a cycle and cost about 30 time steps each cycle
+* of the whole run.
+vcal_osc   cal_osc 0  1
+acal_osc   cal_osc cal_clk_d  cal_clock
+.model cal_clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5
++                      init_phase=180 rise_delay=1n fall_delay=1n)
 
 * active-low reset, released at tcal_start
 vcal_rst   cal_rst_src 0  pwl(0 0 {tcal_start} 0 {tcal_start + 1n} {vdd_core})
@@ -28,19 +32,20 @@ rcal_rst   cal_rst_src cal_rst_n  50
 ccal_rst   cal_rst_n 0  10f                 $ estimated wire load
 
 ccal_trip  trip 0  5f                       $ estimated wire load and logic input
+ccal_armed armed 0  5f                      $ estimated wire load and logic input
 
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
 
-acal_in    [cal_clk cal_rst_n trip] [cal_clk_d cal_rst_d cal_trip_d]  cal_adc
+acal_in    [cal_rst_n trip armed] [cal_rst_d cal_trip_d cal_armed_d]  cal_adc
 .model cal_adc adc_bridge in_low={vdd_core / 2} in_high={vdd_core / 2}
 
 * First node of each list is the most significant bit of the vector port.
 * ngspice can hang when the .vvp file is missing, so build the logic before any
 * run. The outputs read X until the first clock edge in reset, because the
 * cosimulation sees no reset edge at time zero.
-acal_dut   [cal_clk_d cal_rst_d cal_trip_d]
+acal_dut   [cal_clk_d cal_rst_d cal_trip_d cal_armed_d]
 +          [cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d cal_mask_d cal_done_d cal_fail_d]
 +          cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration_cosim.vvp"]

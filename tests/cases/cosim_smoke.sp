@@ -36,6 +36,10 @@ bdischarge timer 0  i = u(v(fire) - 0.5) * v(timer) / 1k
 btrip      trip_src 0  v = {vdd_core} * 0.5 * (1 - tanh(50 * (v(timer) - 0.5)))
 rtrip      trip_src trip  1k
 
+* armed is the complement of the flag
+barmed     armed_src 0  v = {vdd_core} * 0.5 * (1 + tanh(50 * (v(timer) - 0.5)))
+rarmed     armed_src armed  1k
+
 * code and mask loads, as the level shifter inputs
 ccode4     code4 0  20f
 ccode3     code3 0  20f
