@@ -10,21 +10,24 @@
 * Schedule
 * ------------------------------------------------------------------------------
 * Calibration ends by 27 us at the latest. The boot workload then runs 100
-* cycles, and two SCR triggers follow under the 10 mA load. A third trigger
-* recloses onto the running workload.
+* cycles, and two SCR triggers follow under the 10 mA load, the first into
+* the substrate and the second out of the n-well. A third substrate trigger
+* recloses onto the running workload. Each event is back within 3 us, so 7 us
+* apart leaves 4 us to watch for trips after it.
 .param tcal_start = 5u
 .param twork_on   = 28u
 .param twork_off  = 38u
 .param tlatch1    = 40u
-.param tlatch2    = 60u
-.param tbusy_on   = 78u
-.param tlatch3    = 80u
-.param tstop      = 90u
+.param tlatch2    = 47u
+.param tbusy_on   = 53u
+.param tlatch3    = 55u
+.param tstop      = 61u
 
-* trigger, about 43 mA for 90 ns
+* substrate trigger, about 43 mA for 90 ns, and n-well trigger for 35 ns
 .param vtrig = 5
 .param ttrig = 90n
 .param rtrig = 100
+.param twell = 35n
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -32,22 +35,25 @@
 xsupply  vdd       bench_supply
 xcore    vdd_core vref  bench_core
 
-xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
 vheader  vdd_dut vdd_dom  0
 xdomain  vdd_dom vss_dom  bench_domain
 xload    vdd_dom vss_dom  bench_load iload=10m
 
 * boot workload, during calibration, for 100 cycles, then again for the third event
-venable  enable 0  pwl(0 1  {twork_off} 1  {twork_off+10n} 0  {tbusy_on} 0  {tbusy_on+10n} 1)
-xwork    vdd_dom vss_dom enable  bench_workload
+venable  enable 0  1
+xwork    vdd_dom vss_dom enable  bench_workload start=0 cycles={floor(twork_off/100n+0.5)}
+xbusy    vdd_dom vss_dom enable  bench_workload start={tbusy_on} cycles={floor((tstop-tbusy_on)/100n+0.5)}
 
-* bench SCR and its three triggers
-xscr     vdd_dom vss_dom trigger  bench_scr
+* bench SCR, its cathode current and its triggers
+xscr     vdd_dom scr_cathode nwell psub 0  bench_scr
+vscr     scr_cathode vss_dom  0
 vtrigger trigger_src 0  pwl(0 0
 + {tlatch1} 0 {tlatch1+5n} {vtrig} {tlatch1+ttrig} {vtrig} {tlatch1+ttrig+5n} 0
-+ {tlatch2} 0 {tlatch2+5n} {vtrig} {tlatch2+ttrig} {vtrig} {tlatch2+ttrig+5n} 0
 + {tlatch3} 0 {tlatch3+5n} {vtrig} {tlatch3+ttrig} {vtrig} {tlatch3+ttrig+5n} 0)
-rtrigger trigger_src trigger  {rtrig}
+rtrigger trigger_src psub  {rtrig}
+vdrive   drive 0  pwl(0 0  {tlatch2} 0  {tlatch2+5n} 1  {tlatch2+twell} 1  {tlatch2+twell+5n} 0)
+xwell    nwell drive  bench_well_trigger
 
 * ------------------------------------------------------------------------------
 * Run
@@ -62,8 +68,8 @@ rtrigger trigger_src trigger  {rtrig}
 .csparam tlatch3 = {tlatch3}
 .csparam tstop = {tstop}
 .csparam vsupply = {vdd}
-.save v(vdd) v(vdd_dom) v(vss_dom) v(trip) v(cal_done) v(cal_fail) i(vheader)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(mask)
+.save v(vdd) v(vdd_dom) v(vss_dom) v(trip) v(cal_done) v(cal_fail) i(vheader) i(vscr)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(mask) v(xdut.vsense) v(xdut.vth)
 
 .control
 set num_threads=1
@@ -90,10 +96,17 @@ let window = (time[1,n-1] gt twork_on) * (time[1,n-1] lt twork_off)
 let opens = mean(rising * window) * (n-1)
 echo "opens = $&opens"
 
+* crest of the workload at the comparator against the calibrated tap
+meas tran crest max v(xdut.vsense) from=$&twork_on to=$&twork_off
+meas tran tap avg v(xdut.vth) from=$&twork_on to=$&twork_off
+let crest_margin_mv = (tap - crest) * 1000
+echo "crest_margin_mv = $&crest_margin_mv"
+
 * two latch events under the 10 mA load, then one with the workload running
 let cleared = 0
 let worst_stop = 0
 let worst_recover = 0
+let least_latch = 1
 foreach event 1 2 3
   if $event = 1
     let tlatch = tlatch1
@@ -116,6 +129,7 @@ foreach event 1 2 3
   let recover_us = (tback - ttrip) * 1e6
   let tfrom = tlatch
   meas tran ipeak max ihdr from=$&tfrom to=$&ttrip
+  meas tran ilatch max i(vscr) from=$&tfrom to=$&tcut
   let tfrom = tback + 2u
   let tto = tnext
   meas tran iafter avg ihdr from=$&tfrom to=$&tto
@@ -125,7 +139,11 @@ foreach event 1 2 3
   let retrips = mean(rising * after) * (n-1)
   let peak_ma = ipeak * 1e3
   let after_ma = iafter * 1e3
-  echo "event $event: stop $&stop_ns ns, recovery $&recover_us us, peak $&peak_ma mA, after $&after_ma mA, trips after $&retrips"
+  let scr_ma = ilatch * 1e3
+  echo "event $event: stop $&stop_ns ns, recovery $&recover_us us, peak $&peak_ma mA, SCR $&scr_ma mA, after $&after_ma mA, trips after $&retrips"
+  if ilatch < least_latch
+    let least_latch = ilatch
+  end
   if $event < 3
     if stop_ns > worst_stop
       let worst_stop = stop_ns
@@ -140,9 +158,11 @@ foreach event 1 2 3
     echo "busy_recover_us = $&recover_us"
     echo "busy_retrips = $&retrips"
   end
-  unlet tcut ttrip tback ipeak iafter after retrips
+  unlet tcut ttrip tback ipeak ilatch iafter after retrips
 end
 
+let latch_ma = least_latch * 1e3
+echo "latch_ma = $&latch_ma"
 echo "stop_ns = $&worst_stop"
 echo "recover_us = $&worst_recover"
 if (caldone > 0.6) & (calfail < 0.3)

@@ -1,5 +1,7 @@
 * loop.sp    sense loop gain of footer, OTA and converter
 
+.include $ROOT/benches/include/supply.sp
+
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
@@ -9,10 +11,11 @@ vsupply  vdd 0  {vdd}
 vreclose reclose 0  0
 
 * domain current into the footer drain
-* The OTA sees the domain through a 1 nF decoupling node, as in the guard.
+* The domain is the guard's own 1 nF decoupling, returned to a supply node
+* that is an AC ground here.
 idomain  vdd_dom_n vss_dom  {iload}
 vdomain  vdd_dom_n 0  0
-cdomain  vss_dom 0  10p
+xdomain  vdd_dom_n vss_dom  bench_domain
 
 xfooter  vss_dom sense vdd 0  footer
 xota     vss_dom kelvin sense isense vdd 0  ota

@@ -24,14 +24,15 @@ rcore    core_raw vdd_core  1
 vrefsrc  vref_raw 0  pwl(0 0  2u {vref})
 rref     vref_raw vref  100
 
-xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
 vheader  vdd_dut vdd_dom  0
 xdomain  vdd_dom vss_dom  bench_domain
 xload    vdd_dom vss_dom  bench_load iload=10m
 
-xscr     vdd_dom vss_dom trigger  bench_scr
+* SCR and its substrate trigger
+xscr     vdd_dom vss_dom nwell psub 0  bench_scr
 vpulse   pulse 0  pulse(0 5 {tlatch} 5n 5n 90n 1)
-rpulse   pulse trigger  100
+rpulse   pulse psub  100
 
 * ------------------------------------------------------------------------------
 * Run

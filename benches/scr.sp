@@ -20,15 +20,16 @@ rsource  raw vdd  1
 xcore    vdd_core vref  bench_core
 xcodes   code4 code3 code2 code1 code0 mask vdd_core  bench_codes bmask=1
 
-xdut     vdd 0 vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+xdut     vdd 0 vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
 xdomain  vdd_dom vss_dom  bench_domain
 xload    vdd_dom vss_dom  bench_load iload=10m
 ctrip    trip 0  20f
 
+* SCR and its n-well trigger, 35 ns
 vscr     vdd_dom scr_anode  0
-xscr     scr_anode vss_dom trigger  bench_scr
-vpulse   pulse 0  pulse(0 5 {tlatch} 5n 5n 90n 1)
-rpulse   pulse trigger  100
+xscr     scr_anode vss_dom nwell psub 0  bench_scr
+vdrive   drive 0  pwl(0 0 {tlatch} 0 {tlatch+5n} 1 {tlatch+35n} 1 {tlatch+40n} 0)
+xtrigger nwell drive  bench_well_trigger
 
 * ------------------------------------------------------------------------------
 * Run

@@ -9,16 +9,18 @@
 * Schedule
 * ------------------------------------------------------------------------------
 * A 2 mA/us ramp at the reset code, calibration under the boot workload, then
-* the same ramp at the calibrated code with the workload off.
-.param traw_start = 6u
-.param traw_end   = 29u
-.param tcal_start = 35u
-.param twork_on   = 34u
-.param twork_off  = 58u
-.param tcal_check = 57.5u
-.param tramp_start = 59u
-.param tramp_end  = 79u
-.param tstop      = 80u
+* the same ramp at the calibrated code with the workload off. The guard
+* hiccups until the first ramp falls, and the logic waits until it is armed,
+* so calibration can end as late as 50 us.
+.param traw_start  = 6u
+.param traw_end    = 24u
+.param twork_on    = 27.5u
+.param tcal_start  = 28u
+.param tcal_check  = 50.5u
+.param twork_off   = 51u
+.param tramp_start = 51.5u
+.param tramp_end   = 67.5u
+.param tstop       = 68u
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -26,18 +28,19 @@
 xsupply  vdd       bench_supply
 xcore    vdd_core vref  bench_core
 
-xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip  delis
+xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
 vheader  vdd_dut vdd_dom  0
 xdomain  vdd_dom vss_dom  bench_domain
 
 * ramped domain load, in mA as a control voltage
 * The load folds back below 0.3 V like the shared loads.
-vramp    ramp 0  pwl(0 10  {traw_start} 10  {traw_end} 56  {traw_end+100n} 10
-+ {tramp_start} 10  {tramp_end} 50  {tramp_end+100n} 10)
+* The ramps start at 16 mA, below every trip of the range.
+vramp    ramp 0  pwl(0 10  {traw_start-100n} 10  {traw_start} 16  {traw_end} 52  {traw_end+100n} 10
++ {tramp_start-100n} 10  {tramp_start} 16  {tramp_end} 48  {tramp_end+100n} 10)
 bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 
-venable  enable 0  pwl(0 0  {twork_on} 0  {twork_on+10n} 1  {twork_off} 1  {twork_off+10n} 0)
-xwork    vdd_dom vss_dom enable  bench_workload
+venable  enable 0  1
+xwork    vdd_dom vss_dom enable  bench_workload start={twork_on} cycles={floor((twork_off-twork_on)/100n+0.5)}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -53,7 +56,7 @@ xwork    vdd_dom vss_dom enable  bench_workload
 .csparam tramp_end = {tramp_end}
 .csparam tstop = {tstop}
 .save v(vdd_dom) v(vss_dom) v(trip) v(cal_done) v(cal_fail) v(ramp) i(vheader)
-+ v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.vsense) v(xdut.vth)
 
 .control
 set num_threads=1
@@ -71,11 +74,18 @@ let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*
 meas tran calcode find code at=$&tcal_check
 echo "cal_code = $&calcode"
 
+* crest of the workload at the comparator against the calibrated tap
+let tfrom = tcal_start + 2u
+meas tran crest max v(xdut.vsense) from=$&tfrom to=$&twork_off
+meas tran tap find v(xdut.vth) at=$&tcal_check
+let crest_margin_mv = (tap - crest) * 1000
+
 * after calibration
 meas tran ttrip when v(trip)=0.6 rise=1 from=$&tramp_start to=$&tramp_end
 meas tran trip_now find v(ramp) at=ttrip
 if (caldone > 0.6) & (calfail < 0.3)
   echo "trip_ma = $&trip_now"
+  echo "crest_margin_mv = $&crest_margin_mv"
 else
   echo "trip bench: calibration did not end cleanly, so the calibrated trip is not reported"
 end

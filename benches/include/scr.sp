@@ -5,13 +5,17 @@
 * "Predicting latch-up threshold": a vertical pnp and a lateral npn with 15 ohm
 * well and 25 ohm substrate resistors.
 *
-* Port trigger is the p-substrate (npn base). Drive it from a 0 to 5 V pulse
-* through 100 ohm for 80 to 100 ns, which injects about 43 mA. At -40 C the SCR
-* needs about 33 mA for 100 ns or 38 mA for 50 ns, because the npn needs about
-* 0.8 V across the 25 ohm substrate resistor. The 100 ohm stays across that
-* resistor after the pulse and raises the holding current a little.
+* Ports nwell and psub are the n-well (pnp base) and the local p-substrate
+* (npn base). The substrate resistor returns to tie, the substrate contact at
+* bench ground, so a trigger's own current never passes the footer.
+*
+* Two triggers are used. bench_well_trigger draws a pulse of about 65 mA out
+* of the n-well through a diode and 150 ohm into a source at bench ground, for
+* 35 ns. It pulls the well a base-emitter drop below the anode through the
+* 15 ohm well resistor. A substrate trigger drives psub from a 0 to 5 V pulse
+* through 100 ohm for 90 ns, about 43 mA.
 
-.subckt bench_scr vdd_dom vss_dom trigger
+.subckt bench_scr vdd_dom vss_dom nwell psub tie
 
 * on-resistance of the latched path
 * It feeds the well resistor and the pnp emitter together, so it sits outside
@@ -23,11 +27,11 @@ ranode   vdd_dom anode    16
 
 * well and substrate resistors
 rwell    nwell   anode    15
-rsub     trigger vss_dom  25
+rsub     psub    tie      25
 
 * bipolars (collector base emitter)
-qpnp     trigger nwell   anode    scr_pnp
-qnpn     nwell   trigger vss_dom  scr_npn
+qpnp     psub    nwell   anode    scr_pnp
+qnpn     nwell   psub    vss_dom  scr_npn
 
 * Gummel-Poon cards
 * IS is that of a wide well edge and keeps the holding current near 60 mA at
@@ -41,3 +45,22 @@ qnpn     nwell   trigger vss_dom  scr_npn
 +                   xtb=1.5   eg=1.11  xti=3  tnom=27)
 
 .ends bench_scr
+
+* n-well trigger
+* drive is a 0 to 1 V control from the bench. The source idles above the
+* supply and the diode blocks, so no current flows between pulses. In a pulse
+* the source falls to -10 V behind 150 ohm, a current source of about 65 mA
+* out of a well near 2.6 V. It must not hold the well down: a stiff source
+* clamps the well, saturates the npn and takes the anode current itself, so
+* the SCR would not latch by its own gain. A pulse of 35 ns ends before the
+* guard cuts, and the current that the guard sees after it is the SCR's own.
+.subckt bench_well_trigger nwell drive
+bsource  source 0  v = 3.8 - 13.8 * v(drive)
+rsource  source cathode  150
+dblock   nwell cathode  well_trigger_diode
+
+* line capacitance
+* Without it the blocked diode stalls the time step when the SCR lets go.
+cline    cathode 0  10p
+.model well_trigger_diode d (is=1e-14 n=1 cjo=2p)
+.ends bench_well_trigger

@@ -25,8 +25,9 @@ bload    vdd_dom vss_dom  i = {iload} * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 
 * boot workload pulses, 40 mA for 20 ns every 100 ns
 * enable is a 0 to 1 V control from the bench. The 2 ns edges are those of a
-* switching I/O bank, and the same fold-back applies.
-.subckt bench_workload vdd_dom vss_dom enable ipulse=40m
-vshape   shape 0  pulse(0 1 50n 2n 2n 18n 100n)
+* switching I/O bank, and the same fold-back applies. A burst of cycles
+* pulses from start sets no time steps outside it (0 runs for ever).
+.subckt bench_workload vdd_dom vss_dom enable ipulse=40m start=0 cycles=0
+vshape   shape 0  pulse(0 1 {start+50n} 2n 2n 18n 100n {cycles})
 bpulse   vdd_dom vss_dom  i = {ipulse} * v(shape) * v(enable) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 .ends bench_workload
