@@ -8,10 +8,16 @@ RTL      := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM    := $(BUILD)/rtl/calibration_cosim.vvp
 RECORDS  := $(BUILD)/records
 CORNERS  := tt ss_cold ss_hot ff_hot
+DRAWN    := footer header ota converter comparator
+GDS      := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl test signoff check guard reclose powerup clean
+PYTHON_EXE   ?= /opt/eda/bin/python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHON_EXE KLAYOUT_PATH
 
-all: rtl
+.PHONY: all rtl layout rules test signoff check guard reclose powerup crossings mismatch clean
+
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -23,15 +29,34 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS) &: layout/draw.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/draw.py
+
+# own measures of LU.b and the wide-metal spacing rules
+rules: layout
+	$(PYTHON_EXE) layout/rules/latchup_ties.py $(GDS)
+	$(PYTHON_EXE) layout/rules/wide_metal.py $(GDS)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: rtl
 	tests/run
 
-signoff: rtl
-	signoff run signoff/delis.toml
+# The drawn blocks first, because the whole circuit runs on their extraction.
+# Both run even when the first fails, so each verdict is printed.
+signoff: rtl layout
+	status=0; \
+	signoff run signoff/drawn.toml || status=1; \
+	signoff run signoff/delis.toml || status=1; \
+	exit $$status
 
-check: test signoff
+check: test rules signoff
 
 # main job: the guard bench at typical
 guard: rtl

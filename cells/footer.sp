@@ -12,8 +12,8 @@ xmain    vss_dom vdd vss vss  sg13_hv_nmos  w=1000u l=0.45u ng=2000
 * sense device, 2 unit fingers at the centroid
 xsense   sense   vdd vss vss  sg13_hv_nmos  w=1u    l=0.45u ng=2
 
-* estimated wire loads
-cwire_dom    vss_dom vss  200f
-cwire_sense  sense   vss  10f
+* edge dummies, one at each end of the 25 rows
+* They keep the outer main fingers' surroundings like the inner ones'.
+xdummy   vss     vss vss vss  sg13_hv_nmos  w=25u   l=0.45u ng=50
 
 .ends footer

@@ -14,9 +14,12 @@ xtail    tail  pbias vdd vdd  sg13_hv_pmos  w=6u l=2u ng=3
 
 * input pair, n-wells at vdd
 * Body effect lifts the threshold to about 1 V, so both devices stay saturated
-* with their gates near 0 V and the output near 1 V.
-xin_ref  fold  vss_dom tail vdd  sg13_hv_pmos  w=8u l=1u ng=2
-xin_sns  out   kelvin  tail vdd  sg13_hv_pmos  w=8u l=1u ng=2
+* with their gates near 0 V and the output near 1 V. Each side is 8 um in two
+* 4 um halves, drawn ABBA.
+xin_ref_a  fold  vss_dom tail vdd  sg13_hv_pmos  w=4u l=1u ng=1
+xin_sns_a  out   kelvin  tail vdd  sg13_hv_pmos  w=4u l=1u ng=1
+xin_sns_b  out   kelvin  tail vdd  sg13_hv_pmos  w=4u l=1u ng=1
+xin_ref_b  fold  vss_dom tail vdd  sg13_hv_pmos  w=4u l=1u ng=1
 
 * mirror load
 xload_d  fold  fold vss vss  sg13_hv_nmos  w=2u l=2u ng=1
@@ -31,10 +34,5 @@ xpass    isense out sense vss  sg13_hv_nmos  w=10u l=0.45u ng=2
 
 * compensation, dominant pole at the pass gate
 xcomp    out vss  cap_cmim  w=7u l=7u
-
-* estimated wire loads
-cwire_tail  tail   vdd  10f
-cwire_fold  fold   vss  10f
-cwire_out   out    vss  15f
 
 .ends ota
