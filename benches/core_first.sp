@@ -39,7 +39,7 @@ bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 
 
 * boot workload from the start, as the domain's I/O would run once powered
 venable  enable 0  1
-xwork    vdd_dom vss_dom enable  bench_workload start=0 cycles={round(twork_off/100n)}
+xwork    vdd_dom vss_dom enable  bench_workload start=0 cycles={floor(twork_off/100n+0.5)}
 
 * ------------------------------------------------------------------------------
 * Run
