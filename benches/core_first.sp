@@ -12,15 +12,15 @@
 * lead later, so the logic runs for up to 7 us with the guard unpowered. The
 * one-shot then holds the header off through its power-up hold and the soft
 * release, and the logic must wait for armed. Calibration under the boot
-* workload ends by 36 us, and a 2 mA/us ramp with the workload off takes the
+* workload ends by 30 us, and a 4 mA/us ramp with the workload off takes the
 * static trip at the calibrated code.
 .param lead        = 3u
 .param tcal_start  = 2.5u
-.param tcal_check  = 37.5u
-.param twork_off   = 38u
-.param tramp_start = 38.5u
-.param tramp_end   = 54.5u
-.param tstop       = 55u
+.param tcal_check  = 31.5u
+.param twork_off   = 32u
+.param tramp_start = 32.5u
+.param tramp_end   = 40.5u
+.param tstop       = 41u
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -44,7 +44,7 @@ xwork    vdd_dom vss_dom enable  bench_workload start=0 cycles={floor(twork_off/
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
 .csparam lead = {lead}
 .csparam tcal_check = {tcal_check}
 .csparam twork_off = {twork_off}

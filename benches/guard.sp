@@ -9,19 +9,19 @@
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* Calibration ends by 27 us at the latest. The boot workload then runs 100
-* cycles, and two SCR triggers follow under the 10 mA load, the first into
-* the substrate and the second out of the n-well. A third substrate trigger
-* recloses onto the running workload. Each event is back within 3 us, so 7 us
-* apart leaves 4 us to watch for trips after it.
+* Calibration ends near 23 us. The boot workload then runs 100 cycles, and two
+* SCR triggers follow under the 10 mA load, the first into the substrate and
+* the second out of the n-well. A third substrate trigger recloses onto the
+* running workload. Each event is back within 3 us, so 6 us apart leaves 3 us
+* to watch for trips after it.
 .param tcal_start = 5u
-.param twork_on   = 28u
-.param twork_off  = 38u
-.param tlatch1    = 40u
-.param tlatch2    = 47u
-.param tbusy_on   = 53u
-.param tlatch3    = 55u
-.param tstop      = 61u
+.param twork_on   = 25u
+.param twork_off  = 35u
+.param tlatch1    = 37u
+.param tlatch2    = 43u
+.param tbusy_on   = 48u
+.param tlatch3    = 49.5u
+.param tstop      = 54.5u
 
 * substrate trigger, about 43 mA for 90 ns, and n-well trigger for 35 ns
 .param vtrig = 5
@@ -58,7 +58,7 @@ xwell    nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
 .csparam tcal_start = {tcal_start}
 .csparam twork_on = {twork_on}
 .csparam twork_off = {twork_off}
@@ -81,10 +81,12 @@ let vgood = 0.95 * vsupply
 
 * calibration result
 meas tran tdone when v(cal_done)=0.6 rise=1
-meas tran calfail max v(cal_fail) from=27u to=28u
-meas tran caldone min v(cal_done) from=27u to=28u
+let tfrom = twork_on - 1u
+meas tran calfail max v(cal_fail) from=$&tfrom to=$&twork_on
+meas tran caldone min v(cal_done) from=$&tfrom to=$&twork_on
 let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
-meas tran calcode find code at=27.9u
+let tfrom = twork_on - 100n
+meas tran calcode find code at=$&tfrom
 echo "cal_code = $&calcode"
 echo "cal_done_us = $&tdone"
 
@@ -168,7 +170,7 @@ echo "recover_us = $&worst_recover"
 if (caldone > 0.6) & (calfail < 0.3)
   echo "events_cleared = $&cleared"
 else
-  echo "guard bench: calibration had not ended cleanly by 27 us, so no event counts as cleared"
+  echo "guard bench: calibration had not ended cleanly when the workload test began, so no event counts as cleared"
   echo "events_cleared = 0"
 end
 .endc

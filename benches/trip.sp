@@ -8,19 +8,19 @@
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* A 2 mA/us ramp at the reset code, calibration under the boot workload, then
+* A 4 mA/us ramp at the reset code, calibration under the boot workload, then
 * the same ramp at the calibrated code with the workload off. The guard
 * hiccups until the first ramp falls, and the logic waits until it is armed,
-* so calibration can end as late as 50 us.
+* so calibration, about 18 us long, can end as late as 37.5 us.
 .param traw_start  = 6u
-.param traw_end    = 24u
-.param twork_on    = 27.5u
-.param tcal_start  = 28u
-.param tcal_check  = 50.5u
-.param twork_off   = 51u
-.param tramp_start = 51.5u
-.param tramp_end   = 67.5u
-.param tstop       = 68u
+.param traw_end    = 15u
+.param twork_on    = 17.5u
+.param tcal_start  = 18u
+.param tcal_check  = 37.5u
+.param twork_off   = 38u
+.param tramp_start = 38.5u
+.param tramp_end   = 46.5u
+.param tstop       = 47u
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -45,7 +45,7 @@ xwork    vdd_dom vss_dom enable  bench_workload start={twork_on} cycles={floor((
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
 .csparam traw_start = {traw_start}
 .csparam traw_end = {traw_end}
 .csparam tcal_start = {tcal_start}

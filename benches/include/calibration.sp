@@ -17,14 +17,12 @@
 * Clock and reset
 * ------------------------------------------------------------------------------
 
-* 10 MHz clock, 1 ns edges, rising at 0, 100 ns, ...
-* The clock drives the logic alone, so it is a digital source. An analog pulse
-* would set four breakpoints a cycle and cost about 30 time steps each cycle
-* of the whole run.
-vcal_osc   cal_osc 0  1
-acal_osc   cal_osc cal_clk_d  cal_clock
-.model cal_clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5
-+                      init_phase=180 rise_delay=1n fall_delay=1n)
+* 10 MHz clock, rising at 0, 100 ns, ...
+* The clock is a smooth function of time, read by the input bridge at the
+* analog time points, so it sets no breakpoints. A pulse source would cost
+* about 30 time steps a cycle, and a d_osc clock makes events that the
+* cosimulation cannot take back when a step is rejected ("time reversal").
+bcal_clk   cal_clk 0  v = {vdd_core} * 0.5 * (1 + tanh(8 * sin(2 * pi * 10e6 * time)))
 
 * active-low reset, released at tcal_start
 vcal_rst   cal_rst_src 0  pwl(0 0 {tcal_start} 0 {tcal_start + 1n} {vdd_core})
@@ -38,7 +36,7 @@ ccal_armed armed 0  5f                      $ estimated wire load and logic inpu
 * Logic
 * ------------------------------------------------------------------------------
 
-acal_in    [cal_rst_n trip armed] [cal_rst_d cal_trip_d cal_armed_d]  cal_adc
+acal_in    [cal_clk cal_rst_n trip armed] [cal_clk_d cal_rst_d cal_trip_d cal_armed_d]  cal_adc
 .model cal_adc adc_bridge in_low={vdd_core / 2} in_high={vdd_core / 2}
 
 * First node of each list is the most significant bit of the vector port.
@@ -48,7 +46,13 @@ acal_in    [cal_rst_n trip armed] [cal_rst_d cal_trip_d cal_armed_d]  cal_adc
 acal_dut   [cal_clk_d cal_rst_d cal_trip_d cal_armed_d]
 +          [cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d cal_mask_d cal_done_d cal_fail_d]
 +          cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration_cosim.vvp"]
+* delay is the logic's clock-to-output time as the analog side sees it. Longer
+* than the largest time step (2 ns), it lets every output change be scheduled
+* directly. With the default 1 ns, an output found later than 1 ns into a step
+* makes d_cosim cut the step back, and when the shortened step is cut again
+* the logic is asked for a time before its own ("time reversal"). 5 and 10 ns
+* stopped the trip bench at ss_cold (design notes 6.8).
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration_cosim.vvp"] delay=3n
 
 * ------------------------------------------------------------------------------
 * Outputs

@@ -9,9 +9,8 @@
 * (npn base). The substrate resistor returns to tie, the substrate contact at
 * bench ground, so a trigger's own current never passes the footer.
 *
-* Two triggers are used. bench_well_trigger draws a pulse of about 65 mA out
-* of the n-well through a diode and 150 ohm into a source at bench ground, for
-* 35 ns. It pulls the well a base-emitter drop below the anode through the
+* Two triggers are used. bench_well_trigger draws a pulse of about 78 mA out
+* of the n-well through 150 ohm into a source at bench ground, for 35 ns. It pulls the well a base-emitter drop below the anode through the
 * 15 ohm well resistor. A substrate trigger drives psub from a 0 to 5 V pulse
 * through 100 ohm for 90 ns, about 43 mA.
 
@@ -47,20 +46,16 @@ qnpn     nwell   psub    vss_dom  scr_npn
 .ends bench_scr
 
 * n-well trigger
-* drive is a 0 to 1 V control from the bench. The source idles above the
-* supply and the diode blocks, so no current flows between pulses. In a pulse
-* the source falls to -10 V behind 150 ohm, a current source of about 65 mA
-* out of a well near 2.6 V. It must not hold the well down: a stiff source
-* clamps the well, saturates the npn and takes the anode current itself, so
-* the SCR would not latch by its own gain. A pulse of 35 ns ends before the
-* guard cuts, and the current that the guard sees after it is the SCR's own.
+* drive is a 0 to 1 V control from the bench that connects a -9.2 V source
+* behind 150 ohm to the well, so no current flows between pulses. In a pulse
+* that is about 78 mA out of a well near 2.6 V. It must not hold the well
+* down: a stiff source clamps the well, saturates the npn and takes the anode
+* current itself, so the SCR would not latch by its own gain. A pulse of 35 ns
+* ends before the guard cuts, and the current that the guard sees after it is
+* the SCR's own.
+* The connection is a conductance scaled by drive, not a diode: a blocking
+* diode idling 0.5 V reversed stopped the guard bench with "timestep too
+* small" at tt (design notes 4.5).
 .subckt bench_well_trigger nwell drive
-bsource  source 0  v = 3.8 - 13.8 * v(drive)
-rsource  source cathode  150
-dblock   nwell cathode  well_trigger_diode
-
-* line capacitance
-* Without it the blocked diode stalls the time step when the SCR lets go.
-cline    cathode 0  10p
-.model well_trigger_diode d (is=1e-14 n=1 cjo=2p)
+bsource  nwell 0  i = v(drive) * (v(nwell) + 9.2) / 150
 .ends bench_well_trigger
