@@ -15,9 +15,9 @@ PYTHON_EXE   ?= /opt/eda/bin/python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHON_EXE KLAYOUT_PATH
 
-.PHONY: all rtl layout rules test signoff check guard reclose powerup crossings mismatch clean
+.PHONY: all rtl layout extracted rules test signoff check guard reclose powerup crossings mismatch clean
 
-all: rtl layout
+all: rtl layout extracted
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -37,6 +37,20 @@ $(GDS) &: layout/draw.py
 	mkdir -p $(BUILD)/gds
 	$(PYTHON_EXE) layout/draw.py
 
+# footer and header extraction with parallel fingers merged
+MERGED := $(BUILD)/extracted/footer_merged.spice $(BUILD)/extracted/header_merged.spice
+
+extracted: $(MERGED)
+
+# signoff extract refuses a configuration whose extracted file is not there
+# yet, so it reads drawn.toml without the two [[cell]] entries that name one.
+$(MERGED) &: $(GDS) layout/merge_fingers.py cells/footer.sp cells/header.sp signoff/drawn.toml
+	mkdir -p $(BUILD)/extracted
+	awk 'BEGIN { RS = ""; ORS = "\n\n" } !/extracted *=/' signoff/drawn.toml > $(BUILD)/extracted/raw.toml
+	signoff extract $(BUILD)/extracted/raw.toml footer header
+	python3 layout/merge_fingers.py $(BUILD)/extracted/footer.spice $(BUILD)/extracted/footer_merged.spice
+	python3 layout/merge_fingers.py $(BUILD)/extracted/header.spice $(BUILD)/extracted/header_merged.spice
+
 # own measures of LU.b and the wide-metal spacing rules
 rules: layout
 	$(PYTHON_EXE) layout/rules/latchup_ties.py $(GDS)
@@ -50,7 +64,7 @@ test: rtl
 
 # The drawn blocks first, because the whole circuit runs on their extraction.
 # Both run even when the first fails, so each verdict is printed.
-signoff: rtl layout
+signoff: rtl layout extracted
 	status=0; \
 	signoff run signoff/drawn.toml || status=1; \
 	signoff run signoff/delis.toml || status=1; \
@@ -59,7 +73,7 @@ signoff: rtl layout
 check: test rules signoff
 
 # main job: the guard bench at typical
-guard: rtl
+guard: rtl layout extracted
 	signoff sim signoff/delis.toml guard --corner tt
 
 # ------------------------------------------------------------------------------
@@ -73,6 +87,7 @@ $(RECORDS)/records.toml: signoff/delis.toml
 	cat signoff/delis.toml >> $@
 	printf '\n[[bench]]\nname = "reclose"\ndeck = "benches/reclose.sp"\n' >> $@
 	printf '\n[[bench]]\nname = "powerup"\ndeck = "benches/powerup.sp"\n' >> $@
+	printf '\n[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n' >> $@
 
 reclose: $(RECORDS)/records.toml
 	for corner in $(CORNERS); do \
@@ -84,6 +99,47 @@ powerup: $(RECORDS)/records.toml rtl
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $< powerup --corner $$corner; \
 	done 2>&1 | tee $(RECORDS)/powerup.txt
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# Process, parasitics and temperature crossed beyond the corners of the
+# specification, with the shortest bench of each block. ss_cold runs with them.
+CROSSINGS := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
+CROSSED   := loop load comparator reclose powerup scr idle
+SIMJOBS   ?= 2
+
+# name, process, vdd, temp, res cap and hbt, vdd_core
+crossing = printf '\n[[corner]]\nname    = "%s"\nprocess = "%s"\nvdd     = %s\ntemp    = %s\nres     = "%s"\ncap     = "%s"\nhbt     = "%s"\nparams  = {vdd_core = %s, vref = 1.2}\n' $(1) $(2) $(3) $(4) $(5) $(5) $(5) $(6) >> $@
+
+$(RECORDS)/crossings.toml: $(RECORDS)/records.toml
+	sed '1s/^name = "records"$$/name = "crossings"/' $< > $@
+	$(call crossing,ff_hot_low,ff,3.0,125,bcs,1.08)
+	$(call crossing,ss_bcs_hot,ss,3.0,125,bcs,1.08)
+	$(call crossing,ff_wcs_cold,ff,3.6,-40,wcs,1.32)
+	signoff validate $@
+
+# Each bench and corner runs once without mismatch, SIMJOBS at a time, into
+# its own log; crossings.txt joins the logs in a fixed order.
+crossings: $(RECORDS)/crossings.toml rtl layout extracted
+	mkdir -p $(RECORDS)/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSED); do echo $$bench $$corner; done; done | \
+	  xargs -P $(SIMJOBS) -n 2 sh -c 'signoff sim $(RECORDS)/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out $(BUILD)/signoff/crossings/$$0-$$1 > $(RECORDS)/crossings/$$0-$$1.txt 2>&1; \
+	    echo "exit $$?" >> $(RECORDS)/crossings/$$0-$$1.txt'
+	for corner in $(CROSSINGS); do for bench in $(CROSSED); do \
+	  cat $(RECORDS)/crossings/$$bench-$$corner.txt; done; done > $(RECORDS)/crossings.txt
+
+# ------------------------------------------------------------------------------
+# Mismatch of the trip
+# ------------------------------------------------------------------------------
+# The threshold_mismatch rows hold 20 fixed seeds at tt. These are the same
+# seeds at the hot corners. A trip run takes about 4 minutes.
+mismatch: $(RECORDS)/records.toml rtl layout extracted
+	for corner in ss_hot ff_hot; do \
+	  signoff sim $< trip --corner $$corner --samples 20 -j $(SIMJOBS) \
+	    --out $(BUILD)/signoff/mismatch/$$corner; \
+	done 2>&1 | tee $(RECORDS)/mismatch.txt
 
 clean:
 	rm -rf $(BUILD)
