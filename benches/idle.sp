@@ -27,7 +27,8 @@ ctrip    trip 0  20f
 set num_threads=1
 * The step limit carries the run through the final gate pull-down at zero
 * load, where the default step control stopped with 'timestep too small'.
-tran 10n 14u 0 20n
+* 20 ns was enough on the schematic but not on the drawn header.
+tran 10n 14u 0 10n
 meas tran ivdd  avg i(v.xsupply.vsource) from=12u to=14u
 meas tran icore avg i(v.xcore.vcore)     from=12u to=14u
 meas tran iref  avg i(v.xcore.vrefsrc)   from=12u to=14u

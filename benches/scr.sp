@@ -34,7 +34,7 @@ xtrigger nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .csparam tlatch = {tlatch}
 .csparam tfall = {tfall}
 .csparam tstop = {tstop}

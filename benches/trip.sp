@@ -45,7 +45,7 @@ xwork    vdd_dom vss_dom enable  bench_workload start={twork_on} cycles={floor((
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
+.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11
 .csparam traw_start = {traw_start}
 .csparam traw_end = {traw_end}
 .csparam tcal_start = {tcal_start}
