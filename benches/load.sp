@@ -19,7 +19,7 @@ ctrip    trip 0  20f
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .save v(vdd) v(vdd_dom) v(vss_dom) v(trip)
 
 .control

@@ -4,10 +4,12 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import sys
 
 import klayout.db as db
+
+import judge
+from judge import region
 
 # ------------------------------------------------------------------------------
 # Rule and layers
@@ -25,43 +27,6 @@ PWELL_BLOCK = (46, 21)
 # The reach is a polygon inside the circle, so a far point is never taken for a
 # near one. It falls short of the circle by less than 3 nm.
 CIRCLE_POINTS = 256
-
-NAME = "latchup_ties"
-USAGE = "usage: latchup_ties.py FILE.gds[:CELL] ..."
-
-
-def load(argument):
-    """Returns (layout, top cell) for FILE[:CELL], or raises ValueError."""
-    path, _, cell_name = argument.partition(":")
-    if not os.path.isfile(path):
-        raise ValueError("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"unreadable ({str(error).splitlines()[0]})")
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise ValueError(f"no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise ValueError("no cells")
-        if len(tops) > 1:
-            raise ValueError(f"{len(tops)} top cells, name one as FILE:CELL")
-        top = tops[0]
-    if top.bbox().empty():
-        raise ValueError(f"cell {top.name} is empty")
-    return layout, top
-
-
-def region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
 
 def reach_shape(radius):
     """Polygon inside a circle of the given radius in dbu."""
@@ -96,35 +61,14 @@ def far_nplus(layout, top):
     return (nplus & pwell) - reach
 
 
-def main(arguments):
-    if not arguments:
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    # Exit 1 on violations, 2 when any file can't be judged
-    status = 0
-    for argument in arguments:
-        name = os.path.basename(argument)
-        try:
-            layout, top = load(argument)
-            far = far_nplus(layout, top)
-        except ValueError as error:
-            print(f"{NAME}: {name} not judged: {error}")
-            status = 2
-            continue
-
-        for part in far.each():
-            box = part.bbox().to_dtype(layout.dbu)
-            area = part.area() * layout.dbu ** 2
-            print(f"{name}  LU.b  N+ farther than {LU_B_REACH:g} um from a tie"
-                  f"  ({box.left:.3f}, {box.bottom:.3f})"
-                  f"-({box.right:.3f}, {box.top:.3f})  {area:.3f} um2")
-        count = far.count()
-        print(f"{NAME}: {name} {count} violation{'' if count == 1 else 's'}")
-        if count and status == 0:
-            status = 1
-    return status
+def describe(part, layout):
+    box = part.bbox().to_dtype(layout.dbu)
+    area = part.area() * layout.dbu ** 2
+    return (f"LU.b  N+ farther than {LU_B_REACH:g} um from a tie"
+            f"  ({box.left:.3f}, {box.bottom:.3f})"
+            f"-({box.right:.3f}, {box.top:.3f})  {area:.3f} um2")
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(judge.main("latchup_ties", sys.argv[1:],
+                        lambda layout, top: far_nplus(layout, top).each(), describe))

@@ -3,10 +3,11 @@
 # wide_metal.py    space beside wide metal lines on drawn cells
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 
 import klayout.db as db
+
+import judge
 
 # ------------------------------------------------------------------------------
 # Rules
@@ -43,43 +44,9 @@ CHECKS = [
     ("TM2.bR", "TopMetal2", TM2_BR),
 ]
 
-NAME = "wide_metal"
-USAGE = "usage: wide_metal.py FILE.gds[:CELL] ..."
-
-
-def load(argument):
-    """Returns (layout, top cell) for FILE[:CELL], or raises ValueError."""
-    path, _, cell_name = argument.partition(":")
-    if not os.path.isfile(path):
-        raise ValueError("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"unreadable ({str(error).splitlines()[0]})")
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise ValueError(f"no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise ValueError("no cells")
-        if len(tops) > 1:
-            raise ValueError(f"{len(tops)} top cells, name one as FILE:CELL")
-        top = tops[0]
-    if top.bbox().empty():
-        raise ValueError(f"cell {top.name} is empty")
-    return layout, top
-
-
 def violations(layout, top):
     """Yields (rule, layer, edge pair) for every space short of its rule."""
-    metals = {}
-    for layer, number in LAYERS.items():
-        index = layout.find_layer(*number)
-        if index is not None:
-            metals[layer] = db.Region(top.begin_shapes_rec(index))
+    metals = {layer: judge.region(layout, top, number) for layer, number in LAYERS.items()}
     if all(metal.is_empty() for metal in metals.values()):
         raise ValueError("no Metal1 to Metal5 or TopMetal2 to judge")
 
@@ -102,34 +69,13 @@ def violations(layout, top):
                 yield rule, layer, space, pair
 
 
-def main(arguments):
-    if not arguments:
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    # Exit 1 on violations, 2 when any file can't be judged
-    status = 0
-    for argument in arguments:
-        name = os.path.basename(argument)
-        try:
-            layout, top = load(argument)
-            found = list(violations(layout, top))
-        except ValueError as error:
-            print(f"{NAME}: {name} not judged: {error}")
-            status = 2
-            continue
-
-        for rule, layer, space, pair in found:
-            box = pair.bbox().to_dtype(layout.dbu)
-            print(f"{name}  {rule}  {layer}  space {pair.distance() * layout.dbu:.3f}"
-                  f" < {space:.2f} um  ({box.left:.3f}, {box.bottom:.3f})"
-                  f"-({box.right:.3f}, {box.top:.3f})")
-        count = len(found)
-        print(f"{NAME}: {name} {count} violation{'' if count == 1 else 's'}")
-        if count and status == 0:
-            status = 1
-    return status
+def describe(found, layout):
+    rule, layer, space, pair = found
+    box = pair.bbox().to_dtype(layout.dbu)
+    return (f"{rule}  {layer}  space {pair.distance() * layout.dbu:.3f}"
+            f" < {space:.2f} um  ({box.left:.3f}, {box.bottom:.3f})"
+            f"-({box.right:.3f}, {box.top:.3f})")
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(judge.main("wide_metal", sys.argv[1:], violations, describe))
