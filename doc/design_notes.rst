@@ -43,10 +43,20 @@ at tt is under 1 mV.
 -----------------
 With the cross-coupled load at half the diode width the positive feedback is
 weaker than the diodes, and the stage has no hysteresis at all. The ratio was
-raised to 1.2. With the sizes of 2.3 below, a scratch comparator bench gave
+raised to 1.2. With the sizes of 2.4 below, a scratch comparator bench gave
 18 to 19 mV of hysteresis at tt, ss_hot and ff_hot.
 
-2.3 Too slow
+2.3 Hysteresis of the split load
+--------------------------------
+For the layout the input pair was split into 4 um halves and each
+cross-coupled and diode load into halves, drawn D1 C1 C2 D2 D2 C2 C1 D1. The
+split devices have more edge per width, and a scratch comparator bench on the
+drawn sizes gave 16.4 mV of hysteresis at tt, 19.7 mV at ss_cold, 14.8 mV at
+ss_hot and 12.2 mV at ff_hot, against about 18 mV before. That is inside the
+10 to 30 mV that the guard needs against noise on the sense node, so the
+ratio was left at 1.2.
+
+2.4 Too slow
 ------------
 At 4 uA in the first stage, with 1 um devices, the delay at 10 mV overdrive
 beyond the trip point was 74 ns at ss_cold and 128 ns at ss_hot. The tail and
@@ -99,6 +109,29 @@ The holding voltage at tt is then 1.68 V, just under the 1.7 V of the
 stretch row. Emitter resistance in the cards instead of the series resistor
 stopped the latch even at 27 C.
 
+4.4 Trigger out of the n-well clamps the well
+---------------------------------------------
+The first n-well trigger was a source stepping to -2 V behind 33 ohm. It
+held the well near 0.2 V, so the npn saturated and the trigger, not the SCR,
+carried the anode current. In a guard-like deck at a fixed code the SCR
+cathode carried only 38.9 mA before the cut at ss_cold, and at tt the run
+stopped with "timestep too small" in the trigger diode. The trigger now
+steps to -10 V behind 150 ohm for 35 ns. That is a current of about 65 mA
+that leaves the well free to follow the SCR, and it ends before the guard
+cuts. The same deck then gave 92.6, 69.4, 81.3 and 117 mA of SCR current
+before the cut at tt, ss_cold, ss_hot and ff_hot.
+
+4.5 Blocking diode of the n-well trigger
+----------------------------------------
+With the core drawn, the guard bench at tt stopped at 3.229 us with
+"timestep too small" in the trigger's blocking diode, which idles 0.5 V
+reversed while the boot workload pulses the domain. Neither a 1 ohm series
+resistance in the diode nor a tighter truncation tolerance moved the stop,
+and the run passed that time with the trigger removed. The trigger
+is now a -9.2 V source behind 150 ohm whose conductance is scaled by the
+0 to 1 V drive, so it still carries no current between pulses and about
+78 mA in one, with no junction left idling.
+
 5 Level shifter
 ===============
 
@@ -141,3 +174,88 @@ carries it through.
 Brace expressions are not evaluated in ``.control`` lines, so the first
 benches ran a transient of zero length. The schedules are passed with
 ``.csparam``.
+
+6.6 Slow matrix factoring at -40 C
+----------------------------------
+The guard bench at ss_cold took twice the time of the other corners for the
+same number of time points. The matrix factor time was 88 s there against
+13.9 s with ``rshunt=1e12``, with an unchanged step count. The cold leakage
+of the off devices leaves matrix entries near the floating-point floor, and
+the shunt conductance keeps them normal. The guard, trip and core_first
+benches also run Gear integration at ``reltol=1e-3`` and shorter schedules.
+A guard run at ``reltol=1e-4`` took 967 s and ended in a time reversal (6.8).
+At 1e-3 the schematic guard bench at tt and ss_cold gave the same calibrated
+code as the earlier runs at 1e-4.
+
+6.7 No rounding function
+------------------------
+ngspice has no ``round()`` in brace expressions, and a deck that used it for
+a cycle count failed to parse. The benches write ``floor(x + 0.5)``.
+
+6.8 Time reversal in the Icarus shim
+------------------------------------
+d_cosim cannot take back a step. With a d_osc clock, and later with the
+default 1 ns output delay, a logic output found more than 1 ns into a time
+step made d_cosim shorten the step, and when ngspice shortened it again the
+logic was asked for a time before its own. The shim then wrote "time
+reversal" and the run was void. The clock is now a smooth function of time
+read through the input bridge, and the output delay is 3 ns, longer than the
+2 ns step limit, so every output is scheduled without cutting the step. Delays
+of 5 and 10 ns stopped the trip bench at ss_cold at 16.189 us with "timestep
+too small", while the logic was still in reset, and 2.5 and 3 ns ran. The
+cause of that stop was not found.
+
+With 3 ns, two of the 20 trip samples at tt (seeds 15 and 20) stopped in the
+same way at 17.18 and 13.73 us, while the guard hiccupped on the first ramp
+and the logic was in reset. Each stop repeated exactly when its deck was run
+again. Rerun to the stop, seed 20 passed with the clock held low, with a 1 ns
+delay or with ``reltol=1e-4``, and both seeds passed with trapezoidal
+integration or ``reltol=5e-4``. A 1 ns delay brought back the time reversal
+in the guard bench at tt. The trip bench now runs at ``reltol=5e-4``, and
+the guard and core_first benches stay at 1e-3. In the next sign-off run seed
+2 stopped in the same way at 14.67 us instead, which stands in the pending
+list. These stops depend on the exact sequence of time steps, so a deck that
+passes can stop after an unrelated change, and a rerun of the same deck
+repeats its stop. Any such stop voids the run and fails the row.
+
+The load bench stopped at ff_wcs_cold during the supply ramp ("trouble with
+node vdd"). ``rshunt=1e12`` carried it through there but stopped it at tt at
+1.72 us, where ``rshunt=1e10``, ``gmin=1e-11`` without the shunt or 100 pF
+at the supply pin each passed. The bench is back without the shunt, which
+passes at the four sign-off corners, and the crossing stays listed.
+
+While the stop of 4.5 was chased, ``gmin=1e-11`` let the guard bench at tt
+pass 3.229 us with the 1 ns delay but not with 3 ns. The gated trigger
+removed the stop. The guard, trip and core_first benches keep
+``gmin=1e-11``, about 30 pA a junction at 3 V, and every recorded run used
+it.
+
+7 Layout
+========
+
+7.1 Extracted footer too slow
+-----------------------------
+Magic writes each of the footer's 2052 fingers as its own device. A trip run
+at tt on that netlist had not finished after 20 minutes. The footer is drawn
+as before, and ``layout/merge_fingers.py`` writes the extraction with fingers
+of equal nets and geometry merged into one device with a multiplier (5
+devices for the footer, 4 for the header), keeping every wiring capacitor.
+signoff holds that netlist to the schematic. A trip run on it takes about
+3.5 minutes.
+
+7.2 Crest margin on the drawn core
+----------------------------------
+On the drawn core the calibration ends one code lower than on the schematic at
+tt and ss_cold (code 9 against 10), so the highest code that trips on the boot
+workload is one lower there. The crest margin at ss_cold fell from 41 mV to
+14.8 mV and the calibrated trip from 24.1 mA to 23.0 mA. No false trip was
+seen in the 100 workload cycles at any corner, and the threshold row holds.
+The margin is printed at every corner and over the mismatch seeds (README,
+margins).
+
+7.3 A compensation fault the loop bench cannot see
+--------------------------------------------------
+A planted fault that removed the OTA's compensation capacitor was meant to
+fail the drawn loop margin. The extracted loop still had at least 76.3 degrees
+without it. The planted circuit fault is instead a header drawn and netlisted
+two units a row, which fails the drawn drop row at ss_hot.

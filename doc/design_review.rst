@@ -33,7 +33,7 @@ it in this project.
      - Three-step release in the driver: a fast pull to a replica level set
        by one header unit, a 10 uA ramp into a 1.8 pF cmim Miller capacitor,
        and a strong pull-down once the gate leaves the Miller plateau.
-     - reclose bench at tt, ss_cold, ss_hot and ff_hot (section 2); recovery
+     - reclose bench at tt, ss_cold, ss_hot and ff_hot (section 3); recovery
        and function rows of the guard bench at every corner
    * - R2
      - With no workload no trial trips, the search ends at code 0 and the
@@ -53,7 +53,7 @@ it in this project.
      - Each level shifter has ratioed keepers that set the reset pattern
        (code 16, mask 0) during the vdd ramp, and the driver qualifies mask
        with a vdd_core-present detector.
-     - powerup bench at ss_cold and ff_hot (section 2)
+     - powerup bench at ss_cold and ff_hot (section 3)
    * - R4
      - A fixed 20-cycle wait can read a stale trip from the previous trial,
        which in the final trial sends the result to code 31.
@@ -74,7 +74,8 @@ it in this project.
      - moderate
      - One trip run on the extracted core is timed before the layout key is
        set; the footer may be drawn as a few multi-finger devices.
-     - open, the core is not drawn yet
+     - the extracted footer's fingers are merged before simulation (design
+       notes 7.1); run times in the README
    * - R7
      - With the OTA input wells at their sources the output-side input device
        falls into triode with its gate near 0 V.
@@ -102,7 +103,72 @@ it in this project.
        bench, with the boot workload running) at every corner; reclose bench
        with the workload at the four corners
 
-2 Recorded runs
+2 Review of the first cut
+=========================
+
+The first cut, every block on transistors with estimated wire loads, was
+read as netlists and waveforms and its benches were rerun in a fresh clone.
+The table gives each finding, the fix taken here and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The guard bench at ss_cold took 16.5 minutes alone and timed out in a
+       clean-clone CI, against about 9 minutes at the other corners.
+     - serious
+     - ``rshunt=1e12`` against the slow cold factoring (design notes 6.6),
+       Gear at ``reltol=1e-3``, shorter schedules with every event, the
+       calibration and the 100 workload cycles kept, and the extracted
+       fingers merged (7.1).
+     - bench times per corner in the README
+   * - F2
+     - The SCR was triggered into the p-substrate, whose resistor returned
+       to vss_dom, so the trigger current itself passed the footer.
+     - serious
+     - The substrate resistor returns to bench ground. The scr bench and the
+       guard's second event draw a pulse out of the n-well into a source at
+       bench ground behind 150 ohm, with no current between pulses (4.4,
+       4.5). The guard bench prints the SCR's own current before each cut.
+     - scr_latched and scr_latches rows; own row event_latched at every
+       corner
+   * - F3
+     - The margin between the boot workload's crest at the comparator and the
+       calibrated tap was about 35 mV at tt and was shown nowhere.
+     - moderate
+     - The guard and trip benches print the crest margin.
+     - own row crest_margin at every corner; mismatch run at ss_hot and
+       ff_hot; margins table in the README
+   * - F4
+     - During the off-time the domain swings to about -0.35 V at tt, because
+       the bench SCR's stored charge keeps conducting. A real domain's n-well
+       diodes clamp it near -0.6 V.
+     - note
+     - A bench property, to be stated in the datasheet.
+     - none yet, the datasheet is pending
+   * - F5
+     - The loop bench's comment named a 1 nF domain while the bench placed
+       10 pF.
+     - note
+     - The loop bench carries the 1 nF domain of the guard.
+     - loop bench
+   * - F6
+     - With vdd_core and reset ahead of vdd the trip flag read 1 while vdd
+       was down, and the calibration ended at code 27 (50.4 mA at tt) with
+       done 1 and fail 0.
+     - serious
+     - The trip flag reads 0 without vdd, and the logic starts its search
+       only once the guard reports itself armed.
+     - Icarus testbench case; own row core_first_trip with vdd_core and
+       reset 3 and 7 us ahead of vdd at every corner
+
+3 Recorded runs
 ===============
 
 The reclose and powerup benches have no rows. ``make reclose`` and
@@ -186,3 +252,126 @@ which is the 10 mA load alone when the SCR has let go. These figures are from
      - 35.5
      - 1.54
      - 10.1
+
+Crossed corners
+---------------
+
+``make crossings`` runs the short benches once, with no mismatch, at the
+crossings of the specification's ranges. ss_cold is the slow and cold corner
+of the sign-off (ss, -40 C, 3.0 V, wcs passives). The other three are added
+in ``build/records/crossings.toml`` as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - temperature (C)
+     - vdd (V)
+     - vdd_core (V)
+     - res, cap and hbt
+   * - ff_hot_low
+     - ff
+     - 125
+     - 3.0
+     - 1.08
+     - bcs
+   * - ss_bcs_hot
+     - ss
+     - 125
+     - 3.0
+     - 1.08
+     - bcs
+   * - ff_wcs_cold
+     - ff
+     - -40
+     - 3.6
+     - 1.32
+     - wcs
+
+The run at commit 8ccfe6e (footer, OTA, converter, comparator and header
+extracted, the rest schematic) stopped three benches at ff_wcs_cold with
+"timestep too small" during the supply ramp: idle, load and the scr case at
+3.0 V. The idle bench then got a 10 ns step limit and the load and scr benches
+``rshunt=1e12``, and those three benches passed at ff_wcs_cold. The shunt then
+stopped the load bench at tt in the sign-off run, so the load bench went back
+to its earlier form, which still stops at ff_wcs_cold. That miss is listed in
+``signoff/pending``. The other corners of the changed benches were not rerun
+here, but ``signoff run`` holds them at the four sign-off corners. The figures
+of the table are from these runs. The scr bench's holding voltage, a stretch
+row, fell to 0.94 V at both hot crossings, which is a property of the bench
+SCR's cards at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs_hot
+     - ff_wcs_cold
+   * - quiescent (uA)
+     - 20.6
+     - 26.7
+     - 24.3
+     - 28.5
+   * - normal drop at 10 mA (mV)
+     - 46.1
+     - 47.8
+     - 66.3
+     - 28.1 with the shunt, stops without
+   * - sense loop margin, worst of 2, 10 and 45 mA (deg)
+     - 85.1
+     - 84.1
+     - 83.7
+     - 85.8
+   * - comparator hysteresis (mV)
+     - 19.7
+     - 11.0
+     - 14.8
+     - 16.6
+   * - comparator delay, 12 mV past its switching point (ns)
+     - 61.5
+     - 54.1
+     - 67.8
+     - 43.9
+   * - SCR latched at 3.0 and 3.6 V (mA)
+     - 99.2, 127.3
+     - 111.4, 141.1
+     - 101.6, 128.8
+     - 106.9, 137.2
+   * - SCR holding (V, stretch 1.7 to 2.1)
+     - 2.08
+     - 0.94
+     - 0.95
+     - 2.07
+   * - reclose off-time (us)
+     - 1.13
+     - 0.89
+     - 0.89
+     - 1.07
+   * - reclose ramp (V/us)
+     - 3.67
+     - 5.47
+     - 5.22
+     - 4.94
+   * - reclose recovery (us)
+     - 2.20
+     - 1.64
+     - 1.71
+     - 1.96
+   * - powerup cut with vdd_core at 0 (ns)
+     - 71.4
+     - 51.4
+     - 56.5
+     - 60.1
+   * - powerup recovery from the cut (us)
+     - 2.22
+     - 1.57
+     - 1.65
+     - 1.94
+
+Apart from the load bench's stop at ff_wcs_cold, no block stopped working at
+a crossing, and every row held that these benches measure, the scr holding
+stretch row aside. The powerup bench found
+no shifter output off its rail at any crossing.

@@ -31,42 +31,135 @@ inside ngspice through d_cosim with Icarus.
 
 ## Results
 
-The table gives the first cut's figures. Every figure comes from the
-schematic, with estimated wire loads, in one `make check` (the project's tests
-and `signoff run signoff/delis.toml`) of commit 82fc1d9 on 8 cores, in a fresh
-clone (report in `build/signoff/delis/report.json`).
-No block is drawn or modelled yet. That run ended SIGNOFF OPEN, because the
-model, the logic bench around it and the flow are not built (see
-`signoff/pending`).
+The table gives the figures of `signoff run signoff/delis.toml` at commit
+be43296, in this checkout on 8 cores shared with `make mismatch`. The footer,
+OTA, converter, comparator and header simulate from their extracted layouts.
+The ladder, driver and level shifters, and the wires between the blocks, are
+still the schematic with estimated loads, so signoff labels every row "on the
+schematic". The load bench's figures come from `signoff sim` of the load
+bench alone at the four corners with its shunt taken back, as it stands from
+commit c30c6d7. That run ended SIGNOFF FAIL: the model, the logic bench and the
+flow are not built, one of the 20 trip seeds stopped in the simulator, and
+the load bench with the shunt stopped at tt. Each of these is in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function (latch events cleared, of two) | at least 2 | 2 | 2 | 2 | 2 | met |
-| latch_stop (ns) | at most 1000 | 36.4 | 43.6 | 41.5 | 31.6 | met |
-| latch_stop_fast (ns, stretch) | at most 300 | 36.4 | 43.6 | 41.5 | 31.6 | met |
-| recovery (us) | at most 5 | 1.91 | 2.37 | 2.50 | 1.56 | met |
+| latch_stop (ns) | at most 1000 | 70.4 | 89.7 | 84.6 | 55.9 | met |
+| latch_stop_fast (ns, stretch) | at most 300 | 70.4 | 89.7 | 84.6 | 55.9 | met |
+| recovery (us) | at most 5 | 1.79 | 2.24 | 2.36 | 1.46 | met |
 | no_false_trip (openings in 100 cycles) | at most 0 | 0 | 0 | 0 | 0 | met |
 | normal_drop (mV at 10 mA) | at most 120 | 41.4 | 46.1 | 66.3 | 41.7 | met |
-| threshold (mA, calibrated) | 22 to 45 | 24.6 | 24.1 | 23.8 | 26.5 | met |
-| threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 24.3 to 25.8 | | | | met |
-| threshold_uncalibrated (mA, code 16, reported) | none | 34.6 | 32.0 | 31.4 | 37.5 | reported |
-| threshold_uncalibrated_mismatch (mA, 20 seeds at tt) | none | 27.8 to 41.5 | | | | reported |
-| quiescent (uA, zero load) | at most 50 | 26.2 | | | | met |
-| scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 104.1, 133.4 | | | | met |
-| scr_latches (mA) | at least 60 | 118.8 | 97.6 | 99.7 | 139.3 | met |
-| scr_holding (V, stretch) | 1.7 to 2.1 | 1.68 | | | | missed |
-| sense_loop_margin (deg, 2 to 45 mA) | at least 45 | 84.9 to 94.1 | 85.1 to 93.4 | 84.6 to 94.3 | 84.6 to 98.0 | met |
+| threshold (mA, calibrated) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
+| threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 23.6 to 25.3 in 19 seeds | | | | seed 2 stopped, pending |
+| threshold_uncalibrated (mA, code 16, reported) | none | 34.7 | 32.2 | 31.6 | 37.4 | reported |
+| quiescent (uA, zero load) | at most 50 | 26.1 | | | | met |
+| scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | | met |
+| scr_latches (mA) | at least 60 | 120.3 | 99.2 | 101.6 | 141.1 | met |
+| scr_holding (V, stretch) | 1.7 to 2.1 | 1.62 | | | | missed |
+| sense_loop_margin (deg, 2 to 45 mA) | at least 45 | 84.5 to 97.8 over all corners | | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | | met |
-| recovery_busy (us, own row) | at most 5 | 1.98 | 2.40 | 2.59 | 1.59 | met |
+| recovery_busy (us, own row) | at most 5 | 1.86 | 2.27 | 2.39 | 1.49 | met |
 | reclose_busy (trips, own row) | at most 0 | 0 | 0 | 0 | 0 | met |
+| core_first_trip (mA, vdd_core 3 and 7 us ahead, own row) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
+| event_latched (mA of SCR current before the cut, own row) | at least 60 | 87.0 | 62.0 | 77.6 | 113.9 | met |
+| crest_margin (mV, own row, reported) | none | 27.3 | 14.6 | 20.4 | 11.0 | reported |
 | model_agreement, model_repeated, logic_bench | | | | | | not built |
 | flow_routed, flow_slack_slow, flow_slack_fast | | | | | | not built |
 
-Wall time on 8 cores: 30 minutes for `make check` in that run (1778 s, of
-which the spec check took 1776 s), against a target of 30 minutes; a
-single-threaded `make reclose` shared the cores for part of it at low
-priority. `.ci/run` adds only its tool checks to this. The 20-seed threshold
-run of the trip bench takes most of the time.
+## Margins
+
+The table gives each row's worst value, where it occurs and its margin to
+the limit, from the same runs and from `make mismatch` at commit be43296
+(`build/records/mismatch.txt`). The mismatch run holds the trip bench's 20
+seeds at ss_hot and ff_hot.
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| latch_stop | at most 1000 ns | 89.7 ns | ss_cold | 910 ns |
+| recovery | at most 5 us | 2.36 us | ss_hot | 2.64 us |
+| recovery_busy | at most 5 us | 2.39 us | ss_hot | 2.61 us |
+| no_false_trip | at most 0 | 0 | every corner | none to spare |
+| normal_drop | at most 120 mV | 66.3 mV | ss_hot | 53.7 mV |
+| threshold | 22 to 45 mA | 22.7 mA | ss_hot | 0.7 mA |
+| threshold over mismatch | 22 to 45 mA | 22.02 mA | ss_hot, seed 2 (20 seeds from 22.02 to 23.46 mA) | 0.02 mA |
+| quiescent | at most 50 uA | 26.1 uA | tt | 23.9 uA |
+| scr_latches | at least 60 mA | 99.2 mA | ss_cold | 39.2 mA |
+| event_latched | at least 60 mA | 62.0 mA | ss_cold | 2.0 mA |
+| sense_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
+| drawn_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
+| drawn_drop | at most 120 mV | 66.2 mV | ss_hot | 53.8 mV |
+| crest margin (reported) | none | -5.6 mV | tt, seed 19 (ss_hot down to -4.7 mV, seed 17) | |
+
+The crest margin is the calibrated tap minus the boot workload's crest at
+the comparator input. It is negative in some seeds: the calibration keeps
+the lowest code at which the comparator does not resolve the 20 ns pulses,
+plus two, so a crest above the tap is not a trip. The guard bench, which
+counts openings in 100 workload cycles, runs at the four corners without
+mismatch.
+
+## Bench times
+
+Each guard and trip run takes one thread. With eight runs at once on 8
+cores, the benches of commit 5be3cbf (trip at `reltol=1e-3`) took these
+times. In the sign-off run of commit be43296, with `make mismatch` sharing
+the cores (12 to 13 runs on 8 cores) and the trip bench at `reltol=5e-4`,
+the guard took 447 to 471 s and the trip bench 374 to 425 s at the four
+corners, and 74 to 455 s over the 20 seeds at tt.
+
+| bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| guard (s) | 300 | 265 | 271 | 285 |
+| trip at reltol=1e-3 (s) | 211 | 208 | 199 | 220 |
+
+The sign-off run of commit be43296 took 1856 s (31 minutes) for its spec
+check, with `make mismatch` sharing the cores.
+
+## Drawn blocks
+
+`layout/draw.py` draws the footer, OTA, converter and comparator of the core
+and the header unit array as separate cells into `build/gds`, from the kit's
+PCells, and `signoff/drawn.toml` holds them to the kit's DRC deck, LVS and a
+capacitance-only extraction. The core's cells are not yet placed into one
+cell, so the wires between blocks keep their estimated loads in
+`cells/delis.sp`. Magic extracts each footer and header finger as its own
+device, and `layout/merge_fingers.py` merges equal fingers before the
+benches run (design notes 7.1). The figures below are from
+`signoff run signoff/drawn.toml` at commit be43296, which ended SIGNOFF PASS
+with both planted faults caught.
+
+| cell | area (um2) |
+|---|---|
+| footer, 2000 fingers with 2 sense fingers at the centroid | 8371.1 |
+| OTA | 2941.2 |
+| converter | 3637.3 |
+| comparator | 3406.6 |
+| core, the four cells above | 18356.2 |
+| header unit array, 18 units and the replica | 2632.3 |
+
+The same run gives these rows of the drawn blocks.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| drawn_loop_margin (deg, 2, 10 and 45 mA) | at least 45 | 84.5 | ss_hot, 45 mA |
+| drawn_drop (mV at 10 mA DC) | at most 120 | 66.2 | ss_hot |
+| header_area (um2, reported) | none | 2632.3 | |
+
+The drawn core, from `doc/plot_layout.py`:
+
+![drawn core cells](doc/core_layout.png)
+
+`make rules` measures LU.b (every part of an N+ area outside a well within
+20 um of a substrate tie) and the wide-metal spacing rules on every drawn
+cell with the project's own scripts in `layout/rules`, which the tests check
+on small layouts of their own.
+
+Two planted faults are listed in `signoff/drawn.toml`, each a patch in
+`tests/faults` that `signoff run` applies to a copy: an OTA tap ring drawn
+without contacts, which LVS of the OTA catches, and a header of two units a
+row in the schematic and the drawing, which the drawn_drop row catches at
+ss_hot.
 
 ## Commands
 
@@ -75,13 +168,20 @@ threshold:
 
     make guard
 
-The tests, the project's own followed by the whole sign-off (this is what CI
-runs):
+The tests, the project's own followed by the whole sign-off of the drawn
+blocks and of the guard (this is what CI runs):
 
     make check
 
-`make reclose` and `make powerup` run the two recorded benches at their
-corners into `build/records`.
+The recorded runs write their figures into `build/records`:
+
+| target | runs |
+|---|---|
+| `make crossings` | loop, load, comparator, reclose, powerup, scr and idle once at the crossed corners |
+| `make mismatch` | 20 seeds of the trip bench at ss_hot and ff_hot |
+| `make reclose`, `make powerup` | the reclose and powerup benches at their corners |
+
+`doc/design_review.rst` quotes them, with the commit that made each figure.
 
 ## Tools
 
@@ -92,8 +192,10 @@ The project needs these, as installed on the design machine:
 | `signoff` | the project's sign-off command; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 | the calibration logic, in d_cosim and in its testbench |
-| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models |
-| GNU make, Python 3 | build and the ladder generator |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout script, the rule scripts and the layout plot |
+| Magic and netgen | extraction and LVS, run by `signoff` |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models, PCells and the DRC deck |
+| GNU make, Python 3, sed, awk, xargs | build, the ladder generator and the finger merge |
 
 `signoff run` ends SIGNOFF OPEN while rows stand in `signoff/pending`, which
 CI prints first. That is not a sign-off.
@@ -105,6 +207,7 @@ CI prints first. That is not a sign-off.
 | `cells/` | one subcircuit a file, the top cell and the ladder's generator |
 | `benches/` | plain ngspice decks and their shared includes |
 | `rtl/` | calibration controller and its d_cosim wrapper |
-| `signoff/` | configuration, the locked limits copy, the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | the logic testbench, the d_cosim smoke test and the test runner |
+| `layout/` | the drawing script, the finger merge and the own rule scripts |
+| `signoff/` | configurations, the locked limits copies, the pending list |
+| `doc/` | design review, design notes, the layout plot and its generator |
+| `tests/` | the logic testbench, the d_cosim smoke test, the rule script tests, planted faults and the test runner |
