@@ -375,3 +375,35 @@ Apart from the load bench's stop at ff_wcs_cold, no block stopped working at
 a crossing, and every row held that these benches measure, the scr holding
 stretch row aside. The powerup bench found
 no shifter output off its rail at any crossing.
+
+Mismatch of the trip
+--------------------
+
+``make mismatch`` at commit be43296 ran the trip bench with the 20 fixed
+seeds of the sign-off at ss_hot and ff_hot, on the drawn core. Every seed
+ran to the end and met the threshold row. The crest margin is the
+calibrated tap minus the boot workload's crest at the comparator input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibrated trip (mA)
+     - trip at code 16 (mA)
+     - calibrated code
+     - crest margin (mV)
+   * - ss_hot
+     - 22.02 to 23.46
+     - 27.39 to 36.06
+     - 5 to 12
+     - -4.7 to 35.4
+   * - ff_hot
+     - 24.44 to 26.44
+     - 31.98 to 43.34
+     - 4 to 12
+     - -1.3 to 46.0
+
+At ss_hot the lowest seed sits 0.02 mA above the 22 mA limit. The same 20
+seeds at tt, in the sign-off run, gave 23.57 to 25.28 mA in 19 seeds, and
+seed 2 stopped in the simulator (design notes 6.8).
+

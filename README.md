@@ -83,14 +83,14 @@ seeds at ss_hot and ff_hot.
 | no_false_trip | at most 0 | 0 | every corner | none to spare |
 | normal_drop | at most 120 mV | 66.3 mV | ss_hot | 53.7 mV |
 | threshold | 22 to 45 mA | 22.7 mA | ss_hot | 0.7 mA |
-| threshold over mismatch | 22 to 45 mA | 22.02 mA | ss_hot, seed 2 (20 seeds from 22.02 to 23.46 mA) | 0.02 mA |
+| threshold over mismatch | 22 to 45 mA | 22.02 mA | ss_hot, seed 2 (20 seeds from 22.02 to 23.46 mA; ff_hot 24.44 to 26.44 mA) | 0.02 mA |
 | quiescent | at most 50 uA | 26.1 uA | tt | 23.9 uA |
 | scr_latches | at least 60 mA | 99.2 mA | ss_cold | 39.2 mA |
 | event_latched | at least 60 mA | 62.0 mA | ss_cold | 2.0 mA |
 | sense_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
 | drawn_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
 | drawn_drop | at most 120 mV | 66.2 mV | ss_hot | 53.8 mV |
-| crest margin (reported) | none | -5.6 mV | tt, seed 19 (ss_hot down to -4.7 mV, seed 17) | |
+| crest margin (reported) | none | -5.6 mV | tt, seed 19 (ss_hot down to -4.7 mV, ff_hot to -1.3 mV) | |
 
 The crest margin is the calibrated tap minus the boot workload's crest at
 the comparator input. It is negative in some seeds: the calibration keeps
@@ -114,7 +114,11 @@ corners, and 74 to 455 s over the 20 seeds at tt.
 | trip at reltol=1e-3 (s) | 211 | 208 | 199 | 220 |
 
 The sign-off run of commit be43296 took 1856 s (31 minutes) for its spec
-check, with `make mismatch` sharing the cores.
+check, with `make mismatch` sharing the cores. `.ci/run` in a fresh clone of
+commit 3d3e81c, with an empty HOME, took 1558 s (26 minutes) on 8 cores, also
+shared with `make mismatch` for its whole run. It ended with SIGNOFF PASS for
+the drawn blocks and SIGNOFF OPEN for the guard, whose only failures are the
+rows in `signoff/pending`.
 
 ## Drawn blocks
 
