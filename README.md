@@ -102,8 +102,10 @@ mismatch.
 ## Bench times
 
 Each guard and trip run takes one thread. With eight runs at once on 8
-cores, the benches of commit 5be3cbf (trip at `reltol=1e-3`) took these
-times. In the sign-off run of commit be43296, with `make mismatch` sharing
+cores, the guard and trip benches took these times while the benches of
+commit 5be3cbf were finished. The trip bench ran at `reltol=1e-3`, and the
+guard at ss_cold, ss_hot and ff_hot still had the n-well trigger's earlier
+diode form. In the sign-off run of commit be43296, with `make mismatch` sharing
 the cores (12 to 13 runs on 8 cores) and the trip bench at `reltol=5e-4`,
 the guard took 447 to 471 s and the trip bench 374 to 425 s at the four
 corners, and 74 to 455 s over the 20 seeds at tt.
