@@ -17,7 +17,7 @@ export PYTHON_EXE KLAYOUT_PATH
 
 .PHONY: all rtl layout extracted rules test signoff check guard reclose powerup crossings mismatch clean
 
-all: rtl layout extracted
+all: rtl extracted
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -64,7 +64,7 @@ test: rtl
 
 # The drawn blocks first, because the whole circuit runs on their extraction.
 # Both run even when the first fails, so each verdict is printed.
-signoff: rtl layout extracted
+signoff: rtl extracted
 	status=0; \
 	signoff run signoff/drawn.toml || status=1; \
 	signoff run signoff/delis.toml || status=1; \
@@ -73,7 +73,7 @@ signoff: rtl layout extracted
 check: test rules signoff
 
 # main job: the guard bench at typical
-guard: rtl layout extracted
+guard: rtl extracted
 	signoff sim signoff/delis.toml guard --corner tt
 
 # ------------------------------------------------------------------------------
@@ -121,7 +121,7 @@ $(RECORDS)/crossings.toml: $(RECORDS)/records.toml
 
 # Each bench and corner runs once without mismatch, SIMJOBS at a time, into
 # its own log; crossings.txt joins the logs in a fixed order.
-crossings: $(RECORDS)/crossings.toml rtl layout extracted
+crossings: $(RECORDS)/crossings.toml rtl extracted
 	mkdir -p $(RECORDS)/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSED); do echo $$bench $$corner; done; done | \
 	  xargs -P $(SIMJOBS) -n 2 sh -c 'signoff sim $(RECORDS)/crossings.toml $$0 --corner $$1 --samples 0 \
@@ -135,7 +135,7 @@ crossings: $(RECORDS)/crossings.toml rtl layout extracted
 # ------------------------------------------------------------------------------
 # The threshold_mismatch rows hold 20 fixed seeds at tt. These are the same
 # seeds at the hot corners. A trip run takes about 4 minutes.
-mismatch: $(RECORDS)/records.toml rtl layout extracted
+mismatch: $(RECORDS)/records.toml rtl extracted
 	for corner in ss_hot ff_hot; do \
 	  signoff sim $< trip --corner $$corner --samples 20 -j $(SIMJOBS) \
 	    --out $(BUILD)/signoff/mismatch/$$corner; \
