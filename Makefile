@@ -33,9 +33,11 @@ $(COSIM): $(RTL)
 # ------------------------------------------------------------------------------
 layout: $(GDS)
 
+# The kit's PCell library writes and deletes a fixed file in the temporary
+# folder, so two drawings at once (signoff builds both faults together) race.
 $(GDS) &: layout/draw.py
 	mkdir -p $(BUILD)/gds
-	$(PYTHON_EXE) layout/draw.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/draw.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # footer and header extraction with parallel fingers merged
 MERGED := $(BUILD)/extracted/footer_merged.spice $(BUILD)/extracted/header_merged.spice

@@ -259,3 +259,12 @@ A planted fault that removed the OTA's compensation capacitor was meant to
 fail the drawn loop margin. The extracted loop still had at least 76.3 degrees
 without it. The planted circuit fault is instead a header drawn and netlisted
 two units a row, which fails the drawn drop row at ss_hot.
+
+7.4 Two drawings at once
+------------------------
+The kit's PCell library preprocesses a module into a fixed file in the
+temporary folder and deletes it after loading. signoff builds both planted
+faults at the same time, and in one clean-clone CI run the second drawing
+found the file gone and stopped, so the fault's build failed. Each drawing now
+runs with a temporary folder of its own.
+
