@@ -19,7 +19,9 @@ ctrip    trip 0  20f
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* Tighter absolute tolerances carry the supply ramp at ff, wcs passives and
+* -40 C, where the default ones stopped it with 'timestep too small'.
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 .save v(vdd) v(vdd_dom) v(vss_dom) v(trip)
 
 .control

@@ -142,6 +142,19 @@ subcircuit. ngspice honours that, but the sign-off tool moves dot lines to the
 top of the subcircuit when it writes the cells, so both branches were
 instantiated. The keeper sizes are now parameter expressions.
 
+
+6.9 Load bench at the cold crossing
+-----------------------------------
+The load bench stopped with "timestep too small" at 1.87 us, on the node vdd
+in the supply ramp, at ff MOS with wcs passives, -40 C and 3.6 V. Three
+changes were run at that crossing on the bench alone (``signoff sim`` of
+``build/records/crossings.toml``): a 10 ns step limit and ``gmin=1e-11``
+stopped at the same time point, and ``reltol=1e-3`` carried it. An earlier
+``rshunt=1e12`` had carried it too but stopped the bench at tt. The bench now
+keeps ``reltol=1e-4`` and tightens ``abstol`` to 1e-11 and ``vntol`` to
+1e-5. It then ran at tt, ss_cold, ss_hot, ff_hot and the three crossings with
+the same drops as before (41.4 mV at tt, 28.1 mV at the cold crossing).
+
 6 Calibration logic and benches
 ===============================
 
