@@ -231,6 +231,12 @@ list. These stops depend on the exact sequence of time steps, so a deck that
 passes can stop after an unrelated change, and a rerun of the same deck
 repeats its stop. Any such stop voids the run and fails the row.
 
+The tolerances that carried the load bench at the cold crossing (6.9) were
+tried on the trip bench as well (``signoff sim`` of seeds 1 and 2 and of the
+nominal run at tt, on a copy of the deck). Seeds 1 and 2 then passed (25.12
+and 24.35 mA), but the nominal run stopped at 3.22 us in the supply ramp, so
+the trip bench keeps its tolerances and seed 2 stays listed.
+
 The load bench stopped at ff_wcs_cold during the supply ramp ("trouble with
 node vdd"). ``rshunt=1e12`` carried it through there but stopped it at tt at
 1.72 us, where ``rshunt=1e10``, ``gmin=1e-11`` without the shunt or 100 pF
