@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# logic.sh    calibration testbench in Icarus
+# logic.sh    calibration testbenches in Icarus
 # ------------------------------------------------------------------------------
 
 set -euo pipefail
@@ -10,16 +10,59 @@ cd "$(dirname "$0")/.."
 work="${SIGNOFF_DIR:-build/rtl}"
 mkdir -p "$work"
 
-iverilog -g2012 -o "$work/calibration_tb.vvp" \
-    rtl/calibration.sv rtl/calibration_cosim.sv tests/calibration_tb.sv
+# ------------------------------------------------------------------------------
+# Around the real-number model
+# ------------------------------------------------------------------------------
+
+# The bench runs twice, with the model's off-time and with the off-time's
+# upper bound. Both runs print their failures, and the sum is the figure.
+model_bench() {
+    sources=(rtl/calibration.sv model/scr_model.sv model/delis_model.sv tests/calibration_model_tb.sv)
+    iverilog -g2012 -o "$work/model_nominal.vvp" "${sources[@]}"
+    iverilog -g2012 -DLONG_OFFTIME -o "$work/model_long.vvp" "${sources[@]}"
+
+    vvp -n "$work/model_nominal.vvp" > "$work/model_nominal.log" &
+    nominal=$!
+    vvp -n "$work/model_long.vvp" > "$work/model_long.log" &
+    long=$!
+    wait "$nominal"
+    wait "$long"
+
+    total=0
+    for run in nominal long; do
+        log=$work/model_$run.log
+        sed "s/^/$run: /" "$log" | grep -v -E '^[a-z]+: (failures|unknown_outputs) = '
+        count=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
+        [ -n "$count" ] || { echo "logic.sh: no failure count in $log" >&2; exit 1; }
+        total=$((total + count))
+    done
+    echo "failures = $total"
+}
+
+# ------------------------------------------------------------------------------
+# Around a behavioural guard
+# ------------------------------------------------------------------------------
 
 # $fatal in the testbench makes vvp exit non-zero on any failure
-# With the argument "reset" only the reset figure is printed. The bench runs
-# around a behavioural guard, not the real-number model, so its failure count
-# does not stand for the model bench.
-if [ "${1:-}" = reset ]; then
-  log=$(vvp -n "$work/calibration_tb.vvp")
-  echo "$log" | grep -E '^unknown_outputs = [0-9]+$'
-else
-  vvp -n "$work/calibration_tb.vvp"
-fi
+behavioural_bench() {
+    iverilog -g2012 -o "$work/calibration_tb.vvp" \
+        rtl/calibration.sv rtl/calibration_cosim.sv tests/calibration_tb.sv
+    vvp -n "$work/calibration_tb.vvp"
+}
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+
+# signoff takes the reset figure of the behavioural bench and the failures of
+# the model bench.
+case "${1:-}" in
+    "")      behavioural_bench ;;
+    model)   model_bench ;;
+    signoff)
+        log=$(behavioural_bench)
+        echo "$log" | grep -E '^unknown_outputs = [0-9]+$'
+        model_bench
+        ;;
+    *)       echo "logic.sh: unknown mode '$1'" >&2; exit 1 ;;
+esac
