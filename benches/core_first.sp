@@ -68,18 +68,19 @@ echo "armed_us = $&armed_us"
 echo "trip_before_vdd = $&trip_early"
 
 * calibration
-meas tran calfail max v(cal_fail) from=$&tcal_check to=$&twork_off
-meas tran caldone max v(cal_done) from=$&tcal_check to=$&twork_off
-let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
-meas tran calcode find code at=$&tcal_check
-echo "cal_code = $&calcode"
+let tcal_from = tcal_check
+let tcal_to   = twork_off
+let tcal_at   = tcal_check
+.include $ROOT/benches/include/measure_calibration.sp
 
 * static trip at the calibrated code
-meas tran ttrip when v(trip)=0.6 rise=1 from=$&tramp_start to=$&tramp_end
-meas tran trip_now find v(ramp) at=ttrip
-if (caldone > 0.6) & (calfail < 0.3) & (tmask > tarmed)
-  echo "trip_ma = $&trip_now"
-else
+let trip_report = 0
+let trip_report = cal_clean * (tmask gt tarmed)
+let ttrip_from  = tramp_start
+let ttrip_to    = tramp_end
+set trip_figure = trip_ma
+.include $ROOT/benches/include/measure_trip.sp
+if trip_report < 0.5
   echo "core_first bench: calibration did not end cleanly after the guard was armed, so the trip is not reported"
 end
 .endc

@@ -75,103 +75,32 @@ xwell    nwell drive  bench_well_trigger
 set num_threads=1
 tran 2n $&tstop
 
-let vdom = v(vdd_dom) - v(vss_dom)
-let ihdr = i(vheader)
-let vgood = 0.95 * vsupply
-
 * calibration result
+let tdone = -1
 meas tran tdone when v(cal_done)=0.6 rise=1
-let tfrom = twork_on - 1u
-meas tran calfail max v(cal_fail) from=$&tfrom to=$&twork_on
-meas tran caldone min v(cal_done) from=$&tfrom to=$&twork_on
-let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
-let tfrom = twork_on - 100n
-meas tran calcode find code at=$&tfrom
-echo "cal_code = $&calcode"
-echo "cal_done_us = $&tdone"
+if tdone > 0
+  let cal_done_us = tdone * 1e6
+  echo "cal_done_us = $&cal_done_us"
+end
+let tcal_from = twork_on - 1u
+let tcal_to   = twork_on
+let tcal_at   = twork_on - 100n
+.include $ROOT/benches/include/measure_calibration.sp
 
 * header openings during 100 workload cycles
-let n = length(time)
-let tripped = v(trip) gt 0.6
-let rising = (tripped[1,n-1] - tripped[0,n-2]) gt 0.5
-let window = (time[1,n-1] gt twork_on) * (time[1,n-1] lt twork_off)
-let opens = mean(rising * window) * (n-1)
-echo "opens = $&opens"
+let topen_from = twork_on
+let topen_to   = twork_off
+.include $ROOT/benches/include/measure_openings.sp
 
 * crest of the workload at the comparator against the calibrated tap
-meas tran crest max v(xdut.vsense) from=$&twork_on to=$&twork_off
-meas tran tap avg v(xdut.vth) from=$&twork_on to=$&twork_off
-let crest_margin_mv = (tap - crest) * 1000
-echo "crest_margin_mv = $&crest_margin_mv"
+let tcrest_from  = twork_on
+let tcrest_to    = twork_off
+let ttap_from    = twork_on
+let ttap_to      = twork_off
+let crest_report = 1
+.include $ROOT/benches/include/measure_crest.sp
 
 * two latch events under the 10 mA load, then one with the workload running
-let cleared = 0
-let worst_stop = 0
-let worst_recover = 0
-let least_latch = 1
-foreach event 1 2 3
-  if $event = 1
-    let tlatch = tlatch1
-    let tnext = tlatch2
-  end
-  if $event = 2
-    let tlatch = tlatch2
-    let tnext = tbusy_on
-  end
-  if $event = 3
-    let tlatch = tlatch3
-    let tnext = tstop
-  end
-  let tfrom = tlatch
-  meas tran tcut when ihdr=1m fall=1 from=$&tfrom
-  meas tran ttrip when v(trip)=0.6 rise=1 from=$&tfrom
-  let stop_ns = (tcut - tlatch) * 1e9
-  let tfrom = ttrip
-  meas tran tback when vdom=$&vgood rise=1 from=$&tfrom
-  let recover_us = (tback - ttrip) * 1e6
-  let tfrom = tlatch
-  meas tran ipeak max ihdr from=$&tfrom to=$&ttrip
-  meas tran ilatch max i(vscr) from=$&tfrom to=$&tcut
-  let tfrom = tback + 2u
-  let tto = tnext
-  meas tran iafter avg ihdr from=$&tfrom to=$&tto
-  * trips after this one: rising edges of the flag from just after the trip
-  * to the next event, so a trip during the release ramp counts as well
-  let after = (time[1,n-1] gt (ttrip + 1e-8)) * (time[1,n-1] lt tnext)
-  let retrips = mean(rising * after) * (n-1)
-  let peak_ma = ipeak * 1e3
-  let after_ma = iafter * 1e3
-  let scr_ma = ilatch * 1e3
-  echo "event $event: stop $&stop_ns ns, recovery $&recover_us us, peak $&peak_ma mA, SCR $&scr_ma mA, after $&after_ma mA, trips after $&retrips"
-  if ilatch < least_latch
-    let least_latch = ilatch
-  end
-  if $event < 3
-    if stop_ns > worst_stop
-      let worst_stop = stop_ns
-    end
-    if recover_us > worst_recover
-      let worst_recover = recover_us
-    end
-    if (stop_ns < 1000) & (recover_us < 5) & (retrips < 0.5)
-      let cleared = cleared + 1
-    end
-  else
-    echo "busy_recover_us = $&recover_us"
-    echo "busy_retrips = $&retrips"
-  end
-  unlet tcut ttrip tback ipeak ilatch iafter after retrips
-end
-
-let latch_ma = least_latch * 1e3
-echo "latch_ma = $&latch_ma"
-echo "stop_ns = $&worst_stop"
-echo "recover_us = $&worst_recover"
-if (caldone > 0.6) & (calfail < 0.3)
-  echo "events_cleared = $&cleared"
-else
-  echo "guard bench: calibration had not ended cleanly when the workload test began, so no event counts as cleared"
-  echo "events_cleared = 0"
-end
+.include $ROOT/benches/include/measure_events.sp
 .endc
 .end

@@ -63,30 +63,33 @@ set num_threads=1
 tran 2n $&tstop
 
 * before calibration, at the reset code
-meas tran traw when v(trip)=0.6 rise=1 from=$&traw_start to=$&traw_end
-meas tran raw_now find v(ramp) at=traw
-echo "raw_ma = $&raw_now"
+let ttrip_from  = traw_start
+let ttrip_to    = traw_end
+let trip_report = 1
+set trip_figure = raw_ma
+.include $ROOT/benches/include/measure_trip.sp
 
 * calibration
-meas tran calfail max v(cal_fail) from=$&tcal_check to=$&twork_off
-meas tran caldone max v(cal_done) from=$&tcal_check to=$&twork_off
-let code = 16*(v(code4) gt 0.6) + 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6) + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)
-meas tran calcode find code at=$&tcal_check
-echo "cal_code = $&calcode"
+let tcal_from = tcal_check
+let tcal_to   = twork_off
+let tcal_at   = tcal_check
+.include $ROOT/benches/include/measure_calibration.sp
 
 * crest of the workload at the comparator against the calibrated tap
-let tfrom = tcal_start + 2u
-meas tran crest max v(xdut.vsense) from=$&tfrom to=$&twork_off
-meas tran tap find v(xdut.vth) at=$&tcal_check
-let crest_margin_mv = (tap - crest) * 1000
+let tcrest_from  = tcal_start + 2u
+let tcrest_to    = twork_off
+let ttap_from    = tcal_check
+let ttap_to      = tcal_check
+let crest_report = cal_clean
+.include $ROOT/benches/include/measure_crest.sp
 
 * after calibration
-meas tran ttrip when v(trip)=0.6 rise=1 from=$&tramp_start to=$&tramp_end
-meas tran trip_now find v(ramp) at=ttrip
-if (caldone > 0.6) & (calfail < 0.3)
-  echo "trip_ma = $&trip_now"
-  echo "crest_margin_mv = $&crest_margin_mv"
-else
+let ttrip_from  = tramp_start
+let ttrip_to    = tramp_end
+let trip_report = cal_clean
+set trip_figure = trip_ma
+.include $ROOT/benches/include/measure_trip.sp
+if cal_clean < 0.5
   echo "trip bench: calibration did not end cleanly, so the calibrated trip is not reported"
 end
 .endc

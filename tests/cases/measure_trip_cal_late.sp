@@ -1,0 +1,10 @@
+* measure_trip_cal_late.sp    trip measures, calibration done after the check
+
+.include measure_trip_waves.sp
+
+.param tdone = 37.7u
+
+.control
+.include measure_trip_run.sp
+.endc
+.end

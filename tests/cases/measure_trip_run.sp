@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------------
+* measure_trip_run.sp    trip bench measures on the stand-in waveforms
+* ------------------------------------------------------------------------------
+
+* control lines, as after the trip bench's transient
+set num_threads=1
+tran 2n $&tstop
+
+let ttrip_from  = traw_start
+let ttrip_to    = traw_end
+let trip_report = 1
+set trip_figure = raw_ma
+.include ../../benches/include/measure_trip.sp
+
+let tcal_from = tcal_check
+let tcal_to   = twork_off
+let tcal_at   = tcal_check
+.include ../../benches/include/measure_calibration.sp
+
+let tcrest_from  = tcal_start + 2u
+let tcrest_to    = twork_off
+let ttap_from    = tcal_check
+let ttap_to      = tcal_check
+let crest_report = cal_clean
+.include ../../benches/include/measure_crest.sp
+
+let ttrip_from  = tramp_start
+let ttrip_to    = tramp_end
+let trip_report = cal_clean
+set trip_figure = trip_ma
+.include ../../benches/include/measure_trip.sp
