@@ -287,3 +287,28 @@ faults at the same time, and in one clean-clone CI run the second drawing
 found the file gone and stopped, so the fault's build failed. Each drawing now
 runs with a temporary folder of its own.
 
+
+8 Model, logic bench and measurements
+=====================================
+
+8.1 Event deck of the model bench at tt
+---------------------------------------
+The model bench's event deck, one latch event on the whole guard at code 9,
+ran with the guard bench's options (``reltol=1e-3``). At tt it stopped with
+'timestep too small' in the bench SCR's pnp 47 ns into the trigger, and the
+stop time could not be measured. The same deck with ``reltol=1e-4`` passed
+(transistor stop 50.02 ns); ``abstol=1e-11 vntol=1e-5`` and ``maxord=2``,
+each tried alone on a copy of the deck, stopped at the same time. The deck runs 14.5 us, so
+the tighter tolerance costs little; it now runs at ``reltol=1e-4`` at every
+corner (``signoff sim`` of the model bench at tt: 0.46 % trip-time error,
+10 events cleared).
+
+8.2 Fingers merged across subcircuits
+-------------------------------------
+``layout/merge_fingers.py`` keyed each finger by nets and geometry alone, so
+in a file with two subcircuits that use the same net names it would have
+merged the fingers of the second into the first. Magic writes one
+subcircuit a file for the footer and the header, so no run was wrong, but
+the known-answer case with two cells in one file failed. The key now holds
+the subcircuit, and a file whose ``.subckt`` and ``.ends`` lines do not pair
+up is refused as cut off.

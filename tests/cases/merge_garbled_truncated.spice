@@ -1,0 +1,4 @@
+* merge_garbled_truncated.spice    extraction cut off before the end of the subcircuit
+.subckt cut a b c d
+X0 a b c d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0
+X1 a b c d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0

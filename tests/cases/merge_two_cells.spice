@@ -1,0 +1,10 @@
+* merge_two_cells.spice    equal fingers in two subcircuits with the same net names
+.subckt first a b c d
+X0 a b c d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0
+X1 a b c d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0
+.ends first
+.subckt second a b c d
+X0 a b c d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0
+X1 c b a d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0
+X2 a b c d sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.45u pre_layout=0
+.ends second
