@@ -15,7 +15,7 @@ PYTHON_EXE   ?= /opt/eda/bin/python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHON_EXE KLAYOUT_PATH
 
-.PHONY: all rtl layout extracted rules test signoff check guard reclose powerup crossings mismatch clean
+.PHONY: all rtl layout extracted rules test signoff check guard model logic flow reclose powerup crossings mismatch plots clean
 
 all: rtl extracted
 
@@ -77,6 +77,19 @@ check: test rules signoff
 # main job: the guard bench at typical
 guard: rtl extracted
 	signoff sim signoff/delis.toml guard --corner tt
+
+# model against the transistors at typical
+model: rtl extracted
+	signoff sim signoff/delis.toml model --corner tt
+
+# Icarus benches of the calibration logic, around the behavioural guard and
+# around the real-number model
+logic:
+	bash tests/logic.sh signoff
+
+# calibration logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Recorded benches
@@ -142,6 +155,35 @@ mismatch: $(RECORDS)/records.toml rtl extracted
 	  signoff sim $< trip --corner $$corner --samples 20 -j $(SIMJOBS) \
 	    --out $(BUILD)/signoff/mismatch/$$corner; \
 	done 2>&1 | tee $(RECORDS)/mismatch.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# The plot benches run at tt on the extracted core and header, and
+# doc/plot_datasheet.py draws the PNGs of doc/ from their data. matplotlib is
+# pinned in a venv of its own under build/.
+PLOTS      := event calibration threshold drop
+PLOT_VENV  := $(BUILD)/plots/venv
+MATPLOTLIB := matplotlib==3.9.2
+
+$(BUILD)/plots/plots.toml: signoff/delis.toml
+	mkdir -p $(dir $@)
+	printf 'name = "plots"\n' > $@
+	cat signoff/delis.toml >> $@
+	for bench in $(PLOTS); do \
+	  printf '\n[[bench]]\nname = "plot_%s"\ndeck = "benches/plots/%s.sp"\n' $$bench $$bench >> $@; \
+	done
+	signoff validate $@
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet $(MATPLOTLIB)
+
+plots: $(BUILD)/plots/plots.toml $(PLOT_VENV)/bin/python rtl extracted
+	for bench in $(PLOTS); do \
+	  signoff sim $< plot_$$bench --corner tt --samples 0 --out $(BUILD)/signoff/plots/plot_$$bench || exit 1; \
+	done
+	$(PLOT_VENV)/bin/python doc/plot_datasheet.py $(BUILD)/signoff/plots
 
 clean:
 	rm -rf $(BUILD)
