@@ -10,7 +10,7 @@ module scr_model #(
     parameter real HOLD_V     = 1.73,   // V, lowest voltage of the latched line
     parameter real HOLD_MA    = 33.3,   // mA, current at HOLD_V, below it the SCR lets go
     parameter real RON_OHM    = 18.0,   // ohm, slope of the latched line
-    parameter real STORAGE_NS = 13.4    // ns, below HOLD_MA before the stored charge is gone
+    parameter real STORAGE_NS = 224.0   // ns, below HOLD_MA before the stored charge is gone
 ) (
     input  logic tick,       // one change per time step, after v_domain is updated
     input  logic trigger,    // trigger pulse, at least one step long
