@@ -237,6 +237,17 @@ nominal run at tt, on a copy of the deck). Seeds 1 and 2 then passed (25.12
 and 24.35 mA), but the nominal run stopped at 3.22 us in the supply ramp, so
 the trip bench keeps its tolerances and seed 2 stays listed.
 
+The third attempt took the kink out of the bench loads. The DC load, the
+workload and the trip bench's ramped load were clamped at 0 V with
+``max(v, 0)``, and the stops fell while the guard hiccupped and the domain
+swung about 0 V. A smooth maximum of 10 mV width in its place, first as
+``0.01*ln(1+exp(v/0.01))``, stopped seed 2 at 17.09 us. Written as
+``0.01*(max(v/0.01, 0) + ln(1 + exp(-|v|/0.01)))``, which never takes exp of
+a large argument, it gave 24.72 mA in the nominal run (24.72 mA before), and
+25.12 and 24.35 mA in seeds 1 and 2 (``signoff sim`` of the trip bench at tt
+with two samples, on a copy of the deck). Every bench load now uses it; the
+load differs from the hard clamp by at most 69 uV of domain voltage, at 0 V.
+
 The load bench stopped at ff_wcs_cold during the supply ramp ("trouble with
 node vdd"). ``rshunt=1e12`` carried it through there but stopped it at tt at
 1.72 us, where ``rshunt=1e10``, ``gmin=1e-11`` without the shunt or 100 pF
