@@ -246,7 +246,8 @@ swung about 0 V. A smooth maximum of 10 mV width in its place, first as
 a large argument, it gave 24.72 mA in the nominal run (24.72 mA before), and
 25.12 and 24.35 mA in seeds 1 and 2 (``signoff sim`` of the trip bench at tt
 with two samples, on a copy of the deck). Every bench load now uses it; the
-load differs from the hard clamp by at most 69 uV of domain voltage, at 0 V.
+clamped voltage exceeds the hard clamp by at most 6.9 mV, at 0 V, where the
+10 mA load then draws 0.23 mA instead of none.
 
 The load bench stopped at ff_wcs_cold during the supply ramp ("trouble with
 node vdd"). ``rshunt=1e12`` carried it through there but stopped it at tt at
