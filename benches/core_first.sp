@@ -35,7 +35,7 @@ xdomain  vdd_dom vss_dom  bench_domain
 
 * ramped domain load, in mA as a control voltage
 vramp    ramp 0  pwl(0 10  {tramp_start-100n} 10  {tramp_start} 16  {tramp_end} 48  {tramp_end+100n} 10)
-bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(0.01*(max(v(vdd_dom, vss_dom)/0.01, 0) + ln(1 + exp(-abs(v(vdd_dom, vss_dom))/0.01))) / 0.3)
+bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 
 * boot workload from the start, as the domain's I/O would run once powered
 venable  enable 0  1

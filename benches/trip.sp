@@ -37,7 +37,7 @@ xdomain  vdd_dom vss_dom  bench_domain
 * The ramps start at 16 mA, below every trip of the range.
 vramp    ramp 0  pwl(0 10  {traw_start-100n} 10  {traw_start} 16  {traw_end} 52  {traw_end+100n} 10
 + {tramp_start-100n} 10  {tramp_start} 16  {tramp_end} 48  {tramp_end+100n} 10)
-bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(0.01*(max(v(vdd_dom, vss_dom)/0.01, 0) + ln(1 + exp(-abs(v(vdd_dom, vss_dom))/0.01))) / 0.3)
+bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 
 venable  enable 0  1
 xwork    vdd_dom vss_dom enable  bench_workload start={twork_on} cycles={floor((twork_off-twork_on)/100n+0.5)}

@@ -245,9 +245,14 @@ swung about 0 V. A smooth maximum of 10 mV width in its place, first as
 ``0.01*(max(v/0.01, 0) + ln(1 + exp(-|v|/0.01)))``, which never takes exp of
 a large argument, it gave 24.72 mA in the nominal run (24.72 mA before), and
 25.12 and 24.35 mA in seeds 1 and 2 (``signoff sim`` of the trip bench at tt
-with two samples, on a copy of the deck). Every bench load now uses it; the
-clamped voltage exceeds the hard clamp by at most 6.9 mV, at 0 V, where the
-10 mA load then draws 0.23 mA instead of none.
+with two samples, on a copy of the deck). The clamped voltage exceeds the hard
+clamp by at most 6.9 mV, at 0 V, where the 10 mA load then draws 0.23 mA
+instead of none. In the whole sign-off run of commit 68ee0b6, with every bench
+load on the smooth clamp, seed 2 passed, but the stops moved: the guard bench
+at ss_cold stopped at 45.79 us in the bench SCR's pnp, the scr bench at tt at
+26.73 us in the same pnp, the load bench at tt at 1.72 us at node vdd, and
+seed 18 of the trip bench at 3.24 us. The benches are back on ``max(v, 0)``,
+and seed 2 stays listed after three attempts.
 
 The load bench stopped at ff_wcs_cold during the supply ramp ("trouble with
 node vdd"). ``rshunt=1e12`` carried it through there but stopped it at tt at

@@ -15,7 +15,8 @@ mkdir -p "$work"
 # ------------------------------------------------------------------------------
 
 # The bench runs twice, with the model's off-time and with the off-time's
-# upper bound. Both runs print their failures, and the sum is the figure.
+# upper bound. Both runs print their failures, and the sum is left in
+# model_failures.
 model_bench() {
     sources=(rtl/calibration.sv model/scr_model.sv model/delis_model.sv tests/calibration_model_tb.sv)
     iverilog -g2012 -o "$work/model_nominal.vvp" "${sources[@]}"
@@ -36,7 +37,7 @@ model_bench() {
         [ -n "$count" ] || { echo "logic.sh: no failure count in $log" >&2; exit 1; }
         total=$((total + count))
     done
-    echo "failures = $total"
+    model_failures=$total
 }
 
 # ------------------------------------------------------------------------------
@@ -54,15 +55,26 @@ behavioural_bench() {
 # Modes
 # ------------------------------------------------------------------------------
 
-# signoff takes the reset figure of the behavioural bench and the failures of
-# the model bench.
+# signoff takes the reset figure of the behavioural bench, and the failures
+# of both benches added up. The behavioural bench ends with $fatal after its
+# counts when it fails, so its exit status alone does not stop the script; an
+# exit without a failure count, or non-zero with a count of zero, does.
 case "${1:-}" in
     "")      behavioural_bench ;;
-    model)   model_bench ;;
+    model)   model_bench; echo "failures = $model_failures" ;;
     signoff)
-        log=$(behavioural_bench)
+        status=0
+        log=$(behavioural_bench 2>&1) || status=$?
         echo "$log" | grep -E '^unknown_outputs = [0-9]+$'
+        behavioural=$(echo "$log" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p')
+        if [ -z "$behavioural" ] || { [ "$status" -ne 0 ] && [ "$behavioural" -eq 0 ]; }; then
+            echo "$log" | tail -n 20 >&2
+            echo "logic.sh: the behavioural bench exited with $status and no failure count" >&2
+            exit 1
+        fi
+        echo "$log" | grep -E '^(FAIL|FATAL)' | sed 's/^/behavioural: /' || true
         model_bench
+        echo "failures = $((behavioural + model_failures))"
         ;;
     *)       echo "logic.sh: unknown mode '$1'" >&2; exit 1 ;;
 esac

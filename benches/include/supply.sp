@@ -18,12 +18,9 @@ resr     mid vss_dom  50m
 
 * domain DC load
 * The current folds back below 0.3 V, because an ideal sink would drive a
-* collapsed domain negative. The voltage is clamped at 0 V by a smooth
-* maximum, 10 mV wide, written so that exp never sees a large argument: a
-* hard max() put a kink where the domain swings after a cut, and the trip
-* bench stopped there in one mismatch seed (design notes 6.8).
+* collapsed domain negative.
 .subckt bench_load vdd_dom vss_dom iload=10m
-bload    vdd_dom vss_dom  i = {iload} * tanh(0.01*(max(v(vdd_dom, vss_dom)/0.01, 0) + ln(1 + exp(-abs(v(vdd_dom, vss_dom))/0.01))) / 0.3)
+bload    vdd_dom vss_dom  i = {iload} * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 .ends bench_load
 
 * boot workload pulses, 40 mA for 20 ns every 100 ns
@@ -32,5 +29,5 @@ bload    vdd_dom vss_dom  i = {iload} * tanh(0.01*(max(v(vdd_dom, vss_dom)/0.01,
 * pulses from start sets no time steps outside it (0 runs for ever).
 .subckt bench_workload vdd_dom vss_dom enable ipulse=40m start=0 cycles=0
 vshape   shape 0  pulse(0 1 {start+50n} 2n 2n 18n 100n {cycles})
-bpulse   vdd_dom vss_dom  i = {ipulse} * v(shape) * v(enable) * tanh(0.01*(max(v(vdd_dom, vss_dom)/0.01, 0) + ln(1 + exp(-abs(v(vdd_dom, vss_dom))/0.01))) / 0.3)
+bpulse   vdd_dom vss_dom  i = {ipulse} * v(shape) * v(enable) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 .ends bench_workload
