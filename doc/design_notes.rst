@@ -329,3 +329,15 @@ subcircuit a file for the footer and the header, so no run was wrong, but
 the known-answer case with two cells in one file failed. The key now holds
 the subcircuit, and a file whose ``.subckt`` and ``.ends`` lines do not pair
 up is refused as cut off.
+
+8.3 Planted logic fault voided the logic row
+--------------------------------------------
+The sign-off run of commit 68ee0b6 applied the one-code-margin fault and the
+logic bench printed nothing: the behavioural testbench ends with ``$fatal``
+when a case fails, and ``tests/logic.sh`` stopped on that exit status before
+the model bench ran. The row then had no value, which signoff counts as an
+error and not as the caught fault. The script now reads the behavioural
+bench's failure count whatever its exit status, adds it to the model bench's,
+and still stops when the bench exits without a count, or with a non-zero
+status and a count of zero. On a copy with the fault applied it printed
+514 failures (474 behavioural, 40 around the model).

@@ -150,8 +150,8 @@ The table gives each finding, the fix taken here and what covers it.
        the bench SCR's stored charge keeps conducting. A real domain's n-well
        diodes clamp it near -0.6 V.
      - note
-     - A bench property, to be stated in the datasheet.
-     - none yet, the datasheet is pending
+     - A bench property, stated in the datasheet.
+     - datasheet, section 9 (limits); the model holds its domain at 0 V
    * - F5
      - The loop bench's comment named a 1 nF domain while the bench placed
        10 pF.

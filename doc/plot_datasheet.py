@@ -98,6 +98,18 @@ def figure(title, caption, rows=1):
     return shape, axes[:, 0]
 
 
+def style(axis, xlabel=None, ylabel=None, legend=None):
+    """The axis labels, grid and tick size that every plot shares."""
+    if xlabel:
+        axis.set_xlabel(xlabel, fontsize=8)
+    if ylabel:
+        axis.set_ylabel(ylabel, fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
+    if legend:
+        axis.legend(fontsize=8, loc=legend)
+
+
 def save(shape, name):
     shape.tight_layout(rect=(0, 0, 1, 0.92))
     path = OUTPUT / name
@@ -121,9 +133,7 @@ def latch_event(run):
               ("scr_ma", "SCR (mA)", "tab:purple"), ("trip_v", "trip (V)", "tab:green")]
     for axis, (column, label, colour) in zip(axes, panels):
         axis.plot(time, wave[column][window], color=colour, linewidth=1.2)
-        axis.set_ylabel(label, fontsize=8)
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+        style(axis, ylabel=label)
     axes[-1].set_xlabel("time from the SCR trigger (us)", fontsize=8)
     save(shape, "latch_event.png")
 
@@ -138,11 +148,7 @@ def release(run):
     axis = axes[0]
     axis.plot(time, wave["gate_v"][window], color="tab:orange", linewidth=1.2, label="header gate")
     axis.plot(time, wave["vdom"][window], color="tab:blue", linewidth=1.2, label="domain (vdd_dom - vss_dom)")
-    axis.set_xlabel("time from the trip flag (us)", fontsize=8)
-    axis.set_ylabel("voltage (V)", fontsize=8)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=8)
-    axis.legend(fontsize=8, loc="center right")
+    style(axis, "time from the trip flag (us)", "voltage (V)", "center right")
     save(shape, "release.png")
 
 
@@ -153,15 +159,12 @@ def calibration(run):
 
     shape, axes = figure(f"Calibration under the boot workload, code {final} at {done:.1f} us", run.caption(), rows=2)
     axes[0].step(wave["time_us"], wave["code"], where="post", color="tab:blue", linewidth=1.2)
-    axes[0].set_ylabel("code", fontsize=8)
     axes[0].set_ylim(-1, 32)
     axes[1].plot(wave["time_us"], wave["trip_v"], color="tab:green", linewidth=0.8)
-    axes[1].set_ylabel("trip (V)", fontsize=8)
-    axes[1].set_xlabel("time (us)", fontsize=8)
+    style(axes[0], ylabel="code")
+    style(axes[1], "time (us)", "trip (V)")
     for axis in axes:
         axis.axvline(done, color="0.5", linestyle="--", linewidth=0.8)
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
     save(shape, "calibration.png")
     return final
 
@@ -185,10 +188,7 @@ def threshold(run, calibrated):
         axis.plot([calibrated], [level], "o", color="tab:red", markersize=6)
         axis.annotate(f"code {calibrated}, calibrated at {CORNER}: {level:.1f} mA", (calibrated, level),
                       xytext=(10, -14), textcoords="offset points", fontsize=8, color="tab:red")
-    axis.set_xlabel("code", fontsize=8)
-    axis.set_ylabel("threshold (mA)", fontsize=8)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=8)
+    style(axis, "code", "threshold (mA)")
     save(shape, "threshold.png")
 
 
@@ -205,11 +205,7 @@ def drop(run):
     at = np.interp(10.0, current, total)
     axis.plot([10.0], [at], "o", color="tab:blue", markersize=5)
     axis.annotate(f"{at:.1f} mV at 10 mA", (10.0, at), xytext=(8, 6), textcoords="offset points", fontsize=8)
-    axis.set_xlabel("domain current (mA)", fontsize=8)
-    axis.set_ylabel("drop (mV)", fontsize=8)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=8)
-    axis.legend(fontsize=8, loc="upper left")
+    style(axis, "domain current (mA)", "drop (mV)", "upper left")
     save(shape, "drop.png")
 
 

@@ -1,0 +1,871 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    DELIS latch-up guard datasheet
+.. ----------------------------------------------------------------------------
+
+=========================================
+DELIS latch-up current self-stop guard
+=========================================
+
+1 Description
+=============
+
+DELIS guards a 3.3 V interface domain against latch-up on IHP SG13G2. The
+domain is fed through a PMOS header from ``vdd`` and returns to ``vss``
+through an NMOS footer. Sense fingers beside the footer's main fingers carry
+one thousandth of the domain current. When a parasitic SCR latches and the
+filtered sense current crosses a calibrated threshold, the guard opens the
+header within about 100 ns, holds it open for about 1 us while the 1 nF
+domain capacitor discharges into the SCR, and then recloses it softly. The
+SCR loses its holding current while the header is open, so the domain comes
+back without any action from the host. A latch that persists is cut again
+on every reclose.
+
+At boot a small controller in the 1.2 V logic (``rtl/calibration.sv``)
+searches the lowest threshold code that does not trip on the domain's own
+switching current, adds two codes and holds the result. The threshold then
+sits just above the domain's normal activity.
+
+2 Block diagram
+===============
+
+The signal path is drawn below. Every analog block is a SPICE subcircuit of
+its own on the kit's sg13_hv devices, rppd resistors and cmim capacitors.
+
+::
+
+  vdd ──┬──────────────────────────────────────────────────────────────┐
+        │                                                              │
+      header ◄── gate ── driver ◄── cmp ── comparator ◄── vth ── ladder ◄── vref
+        │                │  │ └── reclose ──┐   ▲                    ▲
+     vdd_dom      mask ──┘  └── trip        │   │ vsense             │ sel, sel_b
+     domain, 1 nF                │          ▼   │                    │
+     vss_dom ──┐                 ▼        converter ◄── isense   level shifters
+               │        calibration logic                │           ▲
+             footer ── sense ── ota + pass device ───────┘           │
+               │                       └──────────── code[4:0], mask ┘
+  vss ─────────┘
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60
+
+   * - block
+     - function
+   * - footer
+     - 2000 main and 2 sense fingers of sg13_hv_nmos, gates at ``vdd``
+   * - ota
+     - holds the sense drain at the footer drain through an NMOS pass device
+   * - converter
+     - mirrors the sense current into an rppd resistor (20 mV per mA of
+       domain current) and filters it (40 ns)
+   * - ladder
+     - 32 rppd taps from ``vref`` with a five-level decoder, 27.7 mV a step
+   * - comparator
+     - two-stage, PMOS input pair, hysteresis in the first-stage load
+   * - driver
+     - gate pull-up, RC one-shot of about 1 us, three-step soft release,
+       mask qualification, trip and armed flags on ``vdd_core``
+   * - header
+     - 18 units of 100 um sg13_hv_pmos and one diode-connected replica unit
+   * - level_shifter
+     - 1.2 V to ``vdd``, settles to the reset pattern without ``vdd_core``
+
+3 Pins
+======
+
+The pins of the top cell ``delis`` are listed below. Logic levels at 1.2 V
+are those of the calibration controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 50
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - ``vdd``
+     - supply
+     - 3.0 to 3.6 V
+     - interface supply
+   * - ``vss``
+     - supply
+     - 0 V
+     - ground
+   * - ``vdd_dom``
+     - output
+     - ``vdd``
+     - guarded domain supply, header drain
+   * - ``vss_dom``
+     - input
+     - near 0 V
+     - guarded domain ground, footer drain
+   * - ``vref``
+     - input
+     - 1.2 V
+     - reference of the threshold ladder
+   * - ``vdd_core``
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the level shifters and flags
+   * - ``code4`` to ``code0``
+     - input
+     - 1.2 V
+     - threshold code, 0 is the lowest threshold
+   * - ``mask``
+     - input
+     - 1.2 V
+     - 1 holds the header on; the one-shot and the trip flag still run
+   * - ``trip``
+     - output
+     - 1.2 V
+     - 1 while the one-shot holds the header off; 0 without ``vdd``
+   * - ``armed``
+     - output
+     - 1.2 V
+     - 1 once the header is fully on (or masked on); 0 during an off-time
+       and without ``vdd``
+
+The controller's own pins are listed below. It runs from the 10 MHz chip
+clock with an asynchronous active-low reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 58
+
+   * - pin
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - 10 MHz clock
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low, released through two flip-flops
+   * - ``trip``, ``armed``
+     - input
+     - flags of the guard, each through two flip-flops
+   * - ``code[4:0]``, ``mask``
+     - output
+     - to the guard's level shifters (reset pattern: code 16, mask 0)
+   * - ``done``
+     - output
+     - 1 once the calibration has ended, with or without success
+   * - ``fail``
+     - output
+     - 1 when the calibration found no usable code (section 5)
+
+4 Electrical characteristics
+============================
+
+4.1 Conditions and sources
+--------------------------
+
+The corners are those of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 14 14
+
+   * - corner
+     - process
+     - ``vdd``
+     - temperature
+     - ``vdd_core``
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - 1.2 V
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - 1.08 V
+     - wcs
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 125 C
+     - 1.08 V
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 125 C
+     - 1.32 V
+     - bcs
+
+``vref`` is 1.2 V at every corner. Every figure in 4.2 to 4.4 is from
+``signoff run signoff/delis.toml`` at commit 333f5b2, on transistors: the
+footer, OTA, converter, comparator and header from their extracted layouts
+(capacitance only, fingers merged), and the ladder, the driver and the level
+shifters from the schematic with estimated wire loads. signoff labels such
+mixed figures "on the schematic". The calibration logic runs as RTL in
+Icarus inside ngspice. Each figure is from the named bench of
+``benches/``.
+
+4.2 Guard
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 12 8 8 8 8 8 8
+
+   * - parameter
+     - condition
+     - limit
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - bench
+   * - latch events cut and recovered
+     - two events after calibration
+     - at least 2
+     - events
+     - 2
+     - 2
+     - 2
+     - 2
+     - guard
+   * - latch stop
+     - trigger to header current below 1 mA, 10 mA load
+     - at most 1000 (stretch 300)
+     - ns
+     - 70.4
+     - 89.7
+     - 84.6
+     - 55.9
+     - guard
+   * - recovery
+     - trip to domain at 95 % of vdd
+     - at most 5
+     - us
+     - 1.79
+     - 2.24
+     - 2.36
+     - 1.46
+     - guard
+   * - recovery with the workload running
+     - as above, boot workload on
+     - at most 5
+     - us
+     - 1.86
+     - 2.27
+     - 2.39
+     - 1.49
+     - guard
+   * - trips after the reclose
+     - reclose onto the boot workload
+     - at most 0
+     - trips
+     - 0
+     - 0
+     - 0
+     - 0
+     - guard
+   * - false openings
+     - 100 cycles of the boot workload after calibration
+     - at most 0
+     - openings
+     - 0
+     - 0
+     - 0
+     - 0
+     - guard
+   * - SCR current before the cut
+     - least of three events
+     - at least 60
+     - mA
+     - 87.0
+     - 62.0
+     - 77.6
+     - 113.9
+     - guard
+   * - crest margin
+     - calibrated tap less the workload's crest at the comparator
+     - reported
+     - mV
+     - 27.3
+     - 14.6
+     - 20.4
+     - 11.0
+     - guard
+   * - drop
+     - header and footer at 10 mA DC
+     - at most 120
+     - mV
+     - 41.4
+     - 46.1
+     - 66.3
+     - 41.7
+     - load
+   * - trip current, calibrated
+     - static, after calibration
+     - 22 to 45
+     - mA
+     - 24.7
+     - 23.0
+     - 22.7
+     - 24.9
+     - trip
+   * - trip current, vdd_core first
+     - vdd_core and reset 3 and 7 us ahead of vdd
+     - 22 to 45
+     - mA
+     - 24.7
+     - 23.0
+     - 22.7
+     - 24.9
+     - core_first
+   * - trip current, reset code 16
+     - before calibration
+     - reported
+     - mA
+     - 34.7
+     - 32.2
+     - 31.6
+     - 37.4
+     - trip
+   * - quiescent current
+     - zero domain load
+     - at most 50
+     - uA
+     - 26.1
+     -
+     -
+     -
+     - idle
+   * - sense loop phase margin
+     - 2, 10 and 45 mA domain current
+     - at least 45
+     - deg
+     - 84.9
+     - 85.1
+     - 84.5
+     - 84.7
+     - loop
+
+Over 20 fixed mismatch seeds of the trip bench at tt, 19 seeds give a
+calibrated trip of 23.57 to 25.28 mA and a crest margin of -5.6 to 40.5 mV;
+seed 2 stops in the simulator at 14.67 us, before its figure (section 9).
+At ss_hot and ff_hot the 20 seeds give 22.02 to 23.46 mA and 24.44 to
+26.44 mA (``make mismatch`` at commit be43296; the trip bench's
+measurements have since moved into shared includes, and its figures at the
+four corners are unchanged).
+
+The static trip against the code, at tt, from DC sweeps of the sense path
+and of the ladder taps (``make plots``; the comparator's offset and
+hysteresis are not included):
+
+.. image:: threshold.png
+   :width: 100%
+
+The drop across the header and the footer against the domain current, DC at
+tt (``make plots``):
+
+.. image:: drop.png
+   :width: 100%
+
+4.3 Bench SCR
+-------------
+
+The benches' SCR (``benches/include/scr.sp``) stands in for the parasitic
+one: a vertical pnp and a lateral npn on Gummel-Poon cards of the bench's
+own, with 15 ohm well and 25 ohm substrate resistors, triggered by a current
+pulse out of its n-well. Its figures are
+conditions of the guard's figures, not properties of the guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 10 38
+
+   * - parameter
+     - limit
+     - unit
+     - figure
+   * - current latched, header held closed
+     - 60 to 150
+     - mA
+     - 105.7 at 3.0 V and 135.0 at 3.6 V, tt
+   * - current latched at every corner
+     - at least 60
+     - mA
+     - 120.3 tt, 99.2 ss_cold, 101.6 ss_hot, 141.1 ff_hot
+   * - holding voltage (stretch)
+     - 1.7 to 2.1
+     - V
+     - 1.62 at tt, missed
+
+4.4 Model, logic and flow
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 12 28
+
+   * - parameter
+     - limit
+     - figure
+     - source
+   * - model trip time against the transistors, tt
+     - at most 20 %
+     - 0.46 %
+     - model bench (section 8)
+   * - repeated latch events cleared by the model
+     - at least 10
+     - 10
+     - model bench
+   * - failures of the calibration benches
+     - at most 0
+     - 0
+     - logic bench, around a behavioural guard and around the model
+   * - outputs unknown after reset
+     - at most 0
+     - 0
+     - logic bench
+   * - route violations
+     - at most 0
+     - 0
+     - flow bench (section 7.2)
+   * - worst setup or hold slack, slow, 5 % derate
+     - at least 0
+     - 0.29 ns
+     - flow bench
+   * - worst setup or hold slack, fast, 5 % derate
+     - at least 0
+     - 0.09 ns
+     - flow bench
+
+5 Calibration sequence
+======================
+
+The controller waits after reset until the guard reports itself armed, so a
+power-up hold of the one-shot is never read as a trip. It then sets mask to
+1, which holds the header on whatever the one-shot does, and runs a
+successive approximation over the five code bits while the domain runs its
+boot workload (10 mA DC and 40 mA pulses of 20 ns every 100 ns).
+
+Each trial sets the code and waits at least 16 clock cycles, and then until
+the synchronised trip has been low for four cycles. A wait that reaches 30
+cycles counts as a trip. The trial then watches ten cycles, that is ten
+workload pulses, and a trial that sees a trip keeps its bit. The result is
+the lowest code that did not trip plus two, at most 31. A final trial at the
+result must stay clean before mask returns to 0 and done rises. Mask falls
+only while the one-shot is idle, so unmasking never moves the header. The
+calibration takes at most 22 us from armed.
+
+The exits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 44
+
+   * - case
+     - code
+     - fail
+     - meaning
+   * - normal
+     - lowest clean + 2
+     - 0
+     - threshold just above the boot workload
+   * - no trial tripped
+     - 16
+     - 1
+     - the workload was absent; the reset threshold stays in force
+   * - code 31 trips
+     - 31
+     - 1
+     - the workload is above every threshold
+   * - final trial trips
+     - 31
+     - 1
+     - the workload grew during the search
+
+6 Timing
+========
+
+6.1 A latch event
+-----------------
+
+The plot below is a latch event on the whole guard at tt, with the threshold
+at code 9 and 10 mA of load (the plot bench of ``make plots``). The bench
+SCR is triggered by a current pulse out of its n-well at 2 us. It latches,
+the filtered sense voltage crosses the tap, the comparator rises and the
+driver pulls the header's gate to ``vdd``. The domain capacitor then
+discharges into the SCR, whose current falls below its holding current, and
+after the off-time the header recloses through the soft release.
+
+.. image:: latch_event.png
+   :width: 100%
+
+The release alone, from the end of the hold to the final pull-down of the
+header's gate, is drawn below: a dead time, a ramp of the domain held by the
+driver's Miller capacitor, and the final step once the domain is near
+``vdd``.
+
+.. image:: release.png
+   :width: 100%
+
+The intervals of an event at tt are listed below. The block intervals are
+those that the model bench takes from its block decks at tt on the drawn core
+and header (``signoff sim`` of the model bench at tt, commit 6ab36f5); the
+guard's own figures are from the guard bench (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - interval
+     - tt
+     - source
+   * - trigger to header current below 1 mA, code 9
+     - 50.0 ns
+     - model bench, event deck on the transistors
+   * - trigger to header current below 1 mA, calibrated code
+     - 70.4 ns
+     - guard bench, latch_stop
+   * - comparator rise to header current below 1 mA
+     - 1.7 ns
+     - model bench, switch deck
+   * - comparator fall to the end of the hold (off-time)
+     - 0.77 us
+     - model bench, switch deck
+   * - end of the hold to header conduction (dead time)
+     - 0.23 us
+     - model bench, switch deck
+   * - domain ramp of the soft release
+     - 5.1 V/us
+     - model bench, switch deck
+   * - domain at 95 % of ``vdd`` to the final pull-down
+     - 0.67 us
+     - model bench, switch deck
+   * - trigger to domain back within 5 % of its level
+     - 1.79 us
+     - guard bench, recovery
+
+6.2 Calibration
+---------------
+
+The plot below is the calibration at tt from the plot bench: ``vdd_core``
+and reset come first, ``vdd`` ramps, the controller waits for ``armed`` and
+then runs its trials under the boot workload. The code settles, mask falls
+and done rises at 22.7 us of the bench.
+
+.. image:: calibration.png
+   :width: 100%
+
+The controller's time is set by its 10 MHz clock and the trip flag, not
+by the analog blocks; section 5 gives its bound.
+
+7 Layout and area
+=================
+
+7.1 Analog cells
+----------------
+
+``layout/draw.py`` draws the footer, OTA, converter and comparator of the
+core, and the header unit array, as separate cells from the kit's PCells.
+The footer's two sense fingers sit at the centroid of its array with dummy
+fingers at its edges; the OTA input pair, the converter's mirror and the
+comparator's input pair and load are common-centroid or interdigitated. P+
+rings to ``vss`` surround the NMOS and N+ rings to ``vdd`` the PMOS. The
+header is a unit array of its own, to be placed beside the domain's supply
+rail outside the core. The areas are those of ``signoff run`` of the drawn
+blocks (README, drawn blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - cell
+     - area (um²)
+   * - footer, 2000 fingers and 2 sense fingers
+     - 8371.1
+   * - OTA
+     - 2941.2
+   * - converter
+     - 3637.3
+   * - comparator
+     - 3406.6
+   * - core, the four cells above
+     - 18356.2
+   * - header, 18 units and the replica
+     - 2632.3
+
+The ladder, the driver and the level shifters are not drawn yet, and the
+core's cells are not placed into one cell; the wires between the blocks are
+estimated loads in ``cells/delis.sp`` (section 9).
+
+.. image:: core_layout.png
+   :width: 100%
+
+7.2 Calibration logic
+---------------------
+
+``flow/run.sh`` takes ``rtl/calibration.sv`` through the kit's stock OpenROAD
+flow for ihp-sg13g2 and times the routed netlist with OpenSTA at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's Liberty, with
+5 % derates.
+
+The routed block of ``signoff run`` at commit 333f5b2 has a die of
+140 x 140 um, 274 cells of which 40 are flip-flops, and 4169.5 um² of cells
+(39 % of the core). The detailed route has no violations. With one SPEF of
+typical RC read at both corners, the worst slack is the hold slack, 0.29 ns
+at the slow corner and 0.09 ns at the fast; the setup slack is 78.7 ns at
+the slow corner, with a 100 ns clock.
+
+8 Model
+=======
+
+8.1 Use
+-------
+
+``model/delis_model.sv`` is a real-number SystemVerilog model of the guard
+for the chip's logic simulations. It runs in Icarus (``iverilog -g2012``)
+with a fixed time step of 0.25 ns and needs ``model/scr_model.sv`` only when
+the bench SCR is used. Its ports are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 60
+
+   * - port
+     - type
+     - meaning
+   * - ``vdd``
+     - real in
+     - interface supply at the bench source, V; it may ramp
+   * - ``core_on``
+     - logic in
+     - ``vdd_core`` present; without it the code is 16 and mask 0
+   * - ``code[4:0]``, ``mask``
+     - logic in
+     - from the calibration controller
+   * - ``load_ma``, ``workload_ma``
+     - real in
+     - resistive load and switching current, mA at full supply
+   * - ``scr_trigger``
+     - logic in
+     - trigger pulse into the model's SCR
+   * - ``trip``, ``armed``
+     - logic out
+     - the guard's flags, 0 without ``vdd`` or ``core_on``
+   * - ``v_domain``
+     - real out
+     - domain voltage, V
+   * - ``i_header_ma``, ``i_scr_ma``
+     - real out
+     - header and SCR current, mA
+   * - ``v_sense``
+     - real out
+     - filtered sense voltage at the comparator input, V
+
+8.2 Equations
+-------------
+
+Each 0.25 ns step integrates the 1 nF domain. While the header is fully on,
+the supply reaches it through ``R_SUPPLY + R_HEADER + R_FOOTER``; the
+resistive load draws ``load_ma * v_domain / 3.3 V``, the workload
+``workload_ma * tanh(v_domain / 0.3 V)``, and the SCR, once triggered,
+follows its latched line of ``SCR_HOLD_V`` and ``SCR_RON`` and lets go
+``SCR_STORAGE`` after its current falls below ``SCR_HOLD_MA``. The domain is
+held at or above 0 V.
+
+The sense voltage is ``SENSE_OFFSET + SENSE_GAIN * i_footer`` with the
+header fully on, and ``RECLOSE_OFFSET + RECLOSE_GAIN * i_footer`` from the
+cut to the final pull-down, delayed by ``SENSE_DELAY`` and filtered with
+``SENSE_TAU``. The tap at code ``n`` is ``TAP_LOW + n * TAP_STEP``. The
+comparator decides at the tap plus ``CMP_OFFSET`` and half of ``CMP_HYST``
+when rising, less half when falling, and follows its decision after
+``CMP_RISE`` or ``CMP_FALL`` (an inertial delay). The header opens ``CUT``
+after the comparator rises, stays open until ``OFFTIME`` after it falls
+(and for ``OFFTIME`` after ``vdd`` passes ``VDD_ON`` at power-up), then
+waits ``DEAD``, carries the domain up at ``RAMP``, and closes fully
+``FINAL`` after the domain reaches 95 % of ``vdd``. Mask holds the header on
+while the one-shot and the trip flag still run. ``trip`` is the hold of
+the one-shot, and ``armed`` the final pull-down.
+
+8.3 Parameters
+--------------
+
+The command bench ``model`` (``model/run.py``) simulates the ladder,
+sense path, comparator, switch and SCR decks of ``benches/model`` on the
+corner's netlist, with the drawn core and header, fits each parameter, runs
+the model, and compares its trip time with one latch event on the whole
+guard at the same corner and code 9. The defaults are its figures at tt
+(``signoff sim`` of the model bench at tt, commit 6ab36f5); the other
+corners' figures are printed by the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 50 12
+
+   * - parameter
+     - tt
+     - meaning
+     - deck
+   * - ``TAP_LOW``
+     - 0.2402 V
+     - ladder tap at code 0
+     - ladder
+   * - ``TAP_STEP``
+     - 27.71 mV
+     - ladder step per code
+     - ladder
+   * - ``SENSE_GAIN``
+     - 19.51 mV/mA
+     - sense voltage per mA of domain current
+     - sense
+   * - ``SENSE_OFFSET``
+     - 28.6 mV
+     - sense voltage at zero current
+     - sense
+   * - ``RECLOSE_GAIN``
+     - 14.68 mV/mA
+     - sense gain from the cut to the final pull-down
+     - sense
+   * - ``RECLOSE_OFFSET``
+     - 21.9 mV
+     - sense offset from the cut to the final pull-down
+     - sense
+   * - ``SENSE_DELAY``
+     - 9.2 ns
+     - pure delay of the sense path
+     - sense
+   * - ``SENSE_TAU``
+     - 55.1 ns
+     - time constant of the sense path
+     - sense
+   * - ``CMP_OFFSET``
+     - 0 mV
+     - middle of the switching points less the tap
+     - comparator
+   * - ``CMP_HYST``
+     - 17.1 mV
+     - rising less falling switching point
+     - comparator
+   * - ``CMP_RISE``
+     - 16.0 ns
+     - comparator delay, rising
+     - comparator
+   * - ``CMP_FALL``
+     - 24.5 ns
+     - comparator delay, falling
+     - comparator
+   * - ``CUT``
+     - 1.7 ns
+     - comparator rise to header current below 1 mA
+     - switch
+   * - ``OFFTIME``
+     - 765 ns
+     - comparator fall to the end of the hold
+     - switch
+   * - ``DEAD``
+     - 230 ns
+     - end of the hold to header conduction
+     - switch
+   * - ``RAMP``
+     - 5.08 V/us
+     - domain ramp of the soft release
+     - switch
+   * - ``FINAL``
+     - 674 ns
+     - domain at 95 % of vdd to the final pull-down
+     - switch
+   * - ``VDD_ON``
+     - 1.60 V
+     - supply at which the power-up hold starts
+     - switch
+   * - ``R_HEADER``
+     - 2.63 ohm
+     - header fully on
+     - switch
+   * - ``R_FOOTER``
+     - 1.51 ohm
+     - footer
+     - switch
+   * - ``SCR_REGEN``
+     - 9.9 ns
+     - trigger to half the latched current
+     - scr
+   * - ``SCR_HOLD_V``
+     - 1.73 V
+     - lowest voltage of the latched line
+     - scr
+   * - ``SCR_HOLD_MA``
+     - 33.3 mA
+     - current at SCR_HOLD_V
+     - scr
+   * - ``SCR_RON``
+     - 18.0 ohm
+     - slope of the latched line
+     - scr
+   * - ``SCR_STORAGE``
+     - 224 ns
+     - below the holding current before it lets go
+     - scr
+
+At tt the model cuts the header 50.25 ns after the trigger against
+50.02 ns on the transistors (0.46 % apart; the limit is
+20 %), and clears all ten of ten repeated latch events.
+
+8.4 Logic bench
+---------------
+
+``tests/calibration_model_tb.sv`` runs ``rtl/calibration.sv`` around the
+model and checks the calibrated code against the lowest clean code found by
+probing the model at each code, at workload pulses from 16 to 72 mA, with
+no workload (no trial trips: code 16, fail 1), with pulses above every
+threshold (every code trips: code 31, fail 1), and with ``vdd_core`` and
+reset 3 and 7 us ahead of ``vdd``. It runs once with the model's off-time
+and once with the off-time's upper bound, which leaves a stale trip for the
+controller to wait out. ``make logic`` runs it; it prints
+``logic.failures``.
+
+9 Limits
+========
+
+The guard is used within these limits, each found by a bench of this
+project.
+
+- **Threshold margin at the slow hot corner.** The calibrated trip is lowest
+  at ss_hot, 22.7 mA against the lower limit of 22 mA, and 22.02 mA in the
+  worst of 20 mismatch seeds there (``make mismatch``, commit be43296). The
+  calibration adds two codes of 27.7 mV to the lowest clean code, so the
+  trip follows the boot workload rather than a fixed current.
+- **Threshold over mismatch at tt.** One of the 20 mismatch seeds of the
+  trip bench at tt stops in the simulator before its figure (section 4);
+  its threshold is unknown.
+- **Latched current at the cut.** The bench SCR carries 62.0 mA just before
+  the cut at ss_cold, close to its 60 mA bound; a weaker latch reaches the
+  threshold later or not at all. The guard cuts on current, so a latch
+  below the calibrated threshold is not cut.
+- **Holding voltage of the bench SCR.** The bench SCR holds at 1.62 V at tt
+  against the 1.7 to 2.1 V of the specification's stretch goal. It is a
+  bench part, not part of the guard.
+- **Negative domain swing.** During the off-time the bench domain swings to
+  about -0.35 V at tt, because the bench SCR's stored charge keeps
+  conducting after the header opens. A real domain's n-well diodes clamp it
+  near -0.6 V. The model holds the domain at 0 V instead.
+- **Power-up.** The one-shot holds the header open for its off-time once
+  ``vdd`` passes about 1.6 V, and ``trip`` reads 1 meanwhile (about 0.8 to
+  1.7 us into the supply ramp of the calibration plot at tt). The
+  controller waits for ``armed``, so it never reads this as a trip; other
+  logic reading ``trip`` must do the same.
+- **Mask.** While mask is 1 the header stays on whatever the current; a
+  latch during the calibration is not cut until mask falls.
+- **Views.** The footer, OTA, converter, comparator and header simulate from
+  their extracted layouts. The ladder, the driver and the level shifters
+  are schematic, and the wires between the blocks estimated loads, until
+  they are drawn.
+- **Model.** The model has no mismatch, and it carries one corner's
+  parameters at a time: the defaults are tt, and the model bench prints the
+  other corners' sets. It steps at a fixed 0.25 ns, so edges shorter than
+  that are not resolved.

@@ -29,19 +29,22 @@ MOS devices, rppd resistors and cmim capacitors, in `cells/`. The top cell
 `cells/delis.sp` only wires them. The calibration logic is in `rtl/` and runs
 inside ngspice through d_cosim with Icarus.
 
+The datasheet, with the pins, the electrical characteristics, the timing,
+the calibration sequence, the layout, the model's use and the limits, is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 The table gives the figures of `signoff run signoff/delis.toml` at commit
-be43296, in this checkout on 8 cores shared with `make mismatch`. The footer,
-OTA, converter, comparator and header simulate from their extracted layouts.
-The ladder, driver and level shifters, and the wires between the blocks, are
-still the schematic with estimated loads, so signoff labels every row "on the
-schematic". The load bench's figures come from `signoff sim` of the load
-bench alone at the four corners with its shunt taken back, as it stands from
-commit c30c6d7. That run ended SIGNOFF FAIL: the model, the logic bench and the
-flow are not built, one of the 20 trip seeds stopped in the simulator, and
-the load bench with the shunt stopped at tt. Each of these is in
-`signoff/pending`.
+333f5b2, in this checkout on 8 cores. The footer, OTA, converter, comparator
+and header simulate from their extracted layouts. The ladder, driver and
+level shifters, and the wires between the blocks, are still the schematic
+with estimated loads, so signoff labels every row of the whole guard "on the
+schematic". The model, logic and flow rows come from their own command
+benches. That run ended SIGNOFF OPEN: its only failure is one of the 20 trip
+seeds at tt, which stopped in the simulator, and it stands in
+`signoff/pending`. Both planted faults of the guard's configuration were
+caught.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -54,26 +57,38 @@ the load bench with the shunt stopped at tt. Each of these is in
 | threshold (mA, calibrated) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
 | threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 23.6 to 25.3 in 19 seeds | | | | seed 2 stopped, pending |
 | threshold_uncalibrated (mA, code 16, reported) | none | 34.7 | 32.2 | 31.6 | 37.4 | reported |
+| threshold_uncalibrated_mismatch (mA, reported) | none | not measured, seed 2 stopped | | | | reported |
 | quiescent (uA, zero load) | at most 50 | 26.1 | | | | met |
 | scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | | met |
 | scr_latches (mA) | at least 60 | 120.3 | 99.2 | 101.6 | 141.1 | met |
 | scr_holding (V, stretch) | 1.7 to 2.1 | 1.62 | | | | missed |
 | sense_loop_margin (deg, 2 to 45 mA) | at least 45 | 84.5 to 97.8 over all corners | | | | met |
+| model_agreement (%, trip time against the transistors) | at most 20 | 0.46 | | | | met |
+| model_repeated (events cleared by the model, of ten) | at least 10 | 10 | | | | met |
+| logic_bench (failures) | at most 0 | 0 | | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | | met |
+| flow_routed (route violations) | at most 0 | 0 | | | | met |
+| flow_slack_slow (ns, 5% derate) | at least 0 | 0.29 | | | | met |
+| flow_slack_fast (ns, 5% derate) | at least 0 | 0.09 | | | | met |
 | recovery_busy (us, own row) | at most 5 | 1.86 | 2.27 | 2.39 | 1.49 | met |
 | reclose_busy (trips, own row) | at most 0 | 0 | 0 | 0 | 0 | met |
 | core_first_trip (mA, vdd_core 3 and 7 us ahead, own row) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
 | event_latched (mA of SCR current before the cut, own row) | at least 60 | 87.0 | 62.0 | 77.6 | 113.9 | met |
 | crest_margin (mV, own row, reported) | none | 27.3 | 14.6 | 20.4 | 11.0 | reported |
-| model_agreement, model_repeated, logic_bench | | | | | | not built |
-| flow_routed, flow_slack_slow, flow_slack_fast | | | | | | not built |
+
+The model and logic rows run once, the model with the parameters of tt; the
+flow times its slow and fast corners itself. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives these figures with their
+conditions.
 
 ## Margins
 
 The table gives each row's worst value, where it occurs and its margin to
-the limit, from the same runs and from `make mismatch` at commit be43296
-(`build/records/mismatch.txt`). The mismatch run holds the trip bench's 20
-seeds at ss_hot and ff_hot.
+the limit, from the sign-off runs of commit 333f5b2 (the guard) and be43296
+(the drawn blocks), and from `make mismatch` at commit be43296
+(`build/records/mismatch.txt`), which holds the trip bench's 20 seeds at
+ss_hot and ff_hot. Since be43296 the trip bench's measurements have moved
+into shared includes; its figures at the four corners are unchanged.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
@@ -90,6 +105,9 @@ seeds at ss_hot and ff_hot.
 | sense_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
 | drawn_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
 | drawn_drop | at most 120 mV | 66.2 mV | ss_hot | 53.8 mV |
+| model_agreement | at most 20 % | 0.46 % | tt | 19.5 points |
+| flow_slack_slow | at least 0 ns | 0.29 ns | slow, hold | 0.29 ns |
+| flow_slack_fast | at least 0 ns | 0.09 ns | fast, hold | 0.09 ns |
 | crest margin (reported) | none | -5.6 mV | tt, seed 19 (ss_hot down to -4.7 mV, ff_hot to -1.3 mV) | |
 
 The crest margin is the calibrated tap minus the boot workload's crest at
@@ -101,26 +119,20 @@ mismatch.
 
 ## Bench times
 
-Each guard and trip run takes one thread. With eight runs at once on 8
-cores, the guard and trip benches took these times while the benches of
-commit 5be3cbf were finished. The trip bench ran at `reltol=1e-3`, and the
-guard at ss_cold, ss_hot and ff_hot still had the n-well trigger's earlier
-diode form. In the sign-off run of commit be43296, with `make mismatch` sharing
-the cores (12 to 13 runs on 8 cores) and the trip bench at `reltol=5e-4`,
-the guard took 447 to 471 s and the trip bench 374 to 425 s at the four
-corners, and 74 to 455 s over the 20 seeds at tt.
+Each guard and trip run takes one thread. In the sign-off run of commit
+333f5b2, with the runs that signoff starts at once on 8 cores, the guard
+and trip benches took these times, from the writing of each run's deck to
+the last write of its log:
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| guard (s) | 300 | 265 | 271 | 285 |
-| trip at reltol=1e-3 (s) | 211 | 208 | 199 | 220 |
+| guard (s) | 278 | 284 | 280 | 267 |
+| trip (s) | 228 | 225 | 205 | 240 |
 
-The sign-off run of commit be43296 took 1856 s (31 minutes) for its spec
-check, with `make mismatch` sharing the cores. `.ci/run` in a fresh clone of
-commit 3d3e81c, with an empty HOME, took 1558 s (26 minutes) on 8 cores, also
-shared with `make mismatch` for its whole run. It ended with SIGNOFF PASS for
-the drawn blocks and SIGNOFF OPEN for the guard, whose only failures are the
-rows in `signoff/pending`.
+The 20 trip seeds at tt took 236 to 307 s each, and seed 2 stopped after
+53 s. The spec check took 1269 s and the whole run 22 min 41 s.
+
+CI_TIME
 
 ## Drawn blocks
 
@@ -189,6 +201,15 @@ The recorded runs write their figures into `build/records`:
 
 `doc/design_review.rst` quotes them, with the commit that made each figure.
 
+The model, the logic and the datasheet have targets of their own:
+
+| target | runs |
+|---|---|
+| `make model` | the model bench at tt: block decks on the transistors, the model in Icarus |
+| `make logic` | the calibration logic's Icarus benches, around a behavioural guard and around the model |
+| `make flow` | the calibration logic through the kit's stock OpenROAD flow, and its slack at the slow and fast corners |
+| `make plots` | the plot benches at tt and the datasheet's PNG plots from them (`doc/plot_datasheet.py`) |
+
 ## Tools
 
 The project needs these, as installed on the design machine:
@@ -201,7 +222,9 @@ The project needs these, as installed on the design machine:
 | KLayout's Python module (`$PYTHON_EXE`) | the layout script, the rule scripts and the layout plot |
 | Magic and netgen | extraction and LVS, run by `signoff` |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models, PCells and the DRC deck |
-| GNU make, Python 3, sed, awk, xargs | build, the ladder generator and the finger merge |
+| OpenROAD with its flow scripts (`$FLOW_HOME`) and OpenSTA | the calibration logic's flow and slack |
+| GNU make, Python 3, sed, awk, xargs | build, the ladder generator, the finger merge and the model bench |
+| matplotlib 3.9.2 from PyPI, in a venv under `build/` | the datasheet plots only (`make plots`), not CI |
 
 `signoff run` ends SIGNOFF OPEN while rows stand in `signoff/pending`, which
 CI prints first. That is not a sign-off.
@@ -211,9 +234,11 @@ CI prints first. That is not a sign-off.
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file, the top cell and the ladder's generator |
-| `benches/` | plain ngspice decks and their shared includes |
+| `benches/` | plain ngspice decks and their shared includes; the model's block decks in `benches/model`, the datasheet's in `benches/plots` |
 | `rtl/` | calibration controller and its d_cosim wrapper |
+| `model/` | the real-number model of the guard, its SCR and the model bench's command |
+| `flow/` | the OpenROAD flow settings of the calibration logic and its slack script |
 | `layout/` | the drawing script, the finger merge and the own rule scripts |
 | `signoff/` | configurations, the locked limits copies, the pending list |
-| `doc/` | design review, design notes, the layout plot and its generator |
-| `tests/` | the logic testbench, the d_cosim smoke test, the rule script tests, planted faults and the test runner |
+| `doc/` | datasheet, design review, design notes, the PNG plots and their generators |
+| `tests/` | the logic testbenches, the d_cosim smoke test, the rule script, measurement and finger-merge tests with their cases, planted faults and the test runner |
