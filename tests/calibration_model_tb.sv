@@ -24,6 +24,8 @@ module calibration_model_tb;
 
     localparam logic [4:0] RESET_CODE = 5'd16;
 
+    `include "calibration_expect.svh"
+
     // With LONG_OFFTIME both guards hold the header off for the off-time's
     // upper bound, so a trip seen just before a code change is still high
     // when the next trial starts settling.
@@ -251,16 +253,7 @@ module calibration_model_tb;
         core_on = 1'b0;
         vdd     = 0.0;
         find_lowest_clean(lowest);
-        if (lowest <= 1) begin
-            expected_code = RESET_CODE;
-            expected_fail = 1'b1;
-        end else if (lowest == 32) begin
-            expected_code = 31;
-            expected_fail = 1'b1;
-        end else begin
-            expected_code = lowest + 2 > 31 ? 31 : lowest + 2;
-            expected_fail = 1'b0;
-        end
+        expected_result(lowest, expected_code, expected_fail);
 
         // power-up, vdd_core and reset first when vdd_lead is set
         mask_early     = 1'b0;

@@ -25,6 +25,8 @@ module calibration_tb;
 
     localparam logic [4:0] RESET_CODE = 5'd16;
 
+    `include "calibration_expect.svh"
+
     // -------------------------------------------------------------------------
     // Device under test
     // -------------------------------------------------------------------------
@@ -292,16 +294,7 @@ module calibration_tb;
         workload_on = 1'b1;
         lowest      = lowest_clean_code();
 
-        if (lowest <= 1) begin
-            expected_code = RESET_CODE;
-            expected_fail = 1'b1;
-        end else if (lowest == 32) begin
-            expected_code = 31;
-            expected_fail = 1'b1;
-        end else begin
-            expected_code = lowest + 2 > 31 ? 31 : lowest + 2;
-            expected_fail = 1'b0;
-        end
+        expected_result(lowest, expected_code, expected_fail);
 
         calibrate(name, peak, step, hold, 1'b1, stale, 0.0, onset, expected_code, expected_fail);
     endtask

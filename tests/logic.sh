@@ -19,8 +19,8 @@ mkdir -p "$work"
 # model_failures.
 model_bench() {
     sources=(rtl/calibration.sv model/scr_model.sv model/delis_model.sv tests/calibration_model_tb.sv)
-    iverilog -g2012 -o "$work/model_nominal.vvp" "${sources[@]}"
-    iverilog -g2012 -DLONG_OFFTIME -o "$work/model_long.vvp" "${sources[@]}"
+    iverilog -g2012 -I tests -o "$work/model_nominal.vvp" "${sources[@]}"
+    iverilog -g2012 -I tests -DLONG_OFFTIME -o "$work/model_long.vvp" "${sources[@]}"
 
     vvp -n "$work/model_nominal.vvp" > "$work/model_nominal.log" &
     nominal=$!
@@ -46,7 +46,7 @@ model_bench() {
 
 # $fatal in the testbench makes vvp exit non-zero on any failure
 behavioural_bench() {
-    iverilog -g2012 -o "$work/calibration_tb.vvp" \
+    iverilog -g2012 -I tests -o "$work/calibration_tb.vvp" \
         rtl/calibration.sv rtl/calibration_cosim.sv tests/calibration_tb.sv
     vvp -n "$work/calibration_tb.vvp"
 }
