@@ -207,7 +207,9 @@ footer, OTA, converter, comparator and header from their extracted layouts
 shifters from the schematic with estimated wire loads. signoff labels such
 mixed figures "on the schematic". The calibration logic runs as RTL in
 Icarus inside ngspice. Each figure is from the named bench of
-``benches/``.
+``benches/``. The plots are drawn by ``make plots`` from the plot benches of
+``benches/plots`` at tt, on the same views; the committed PNGs are from its
+run at commit 27e9eb5.
 
 4.2 Guard
 ---------
