@@ -132,7 +132,12 @@ the last write of its log:
 The 20 trip seeds at tt took 236 to 307 s each, and seed 2 stopped after
 53 s. The spec check took 1269 s and the whole run 22 min 41 s.
 
-CI_TIME
+`.ci/run` in a fresh clone of commit fc22cbc, with an empty HOME, took
+1329 s (22 minutes) on 8 cores, alone on the machine. It ran the project's
+six tests (all passed), ended with SIGNOFF PASS for the drawn blocks and
+SIGNOFF OPEN for the guard, whose only failure is the trip seed in
+`signoff/pending`, caught all four planted faults and exited 0. The clone
+has no shared lock beside it, so both runs printed the lock as N/A there.
 
 ## Drawn blocks
 
@@ -178,6 +183,12 @@ Two planted faults are listed in `signoff/drawn.toml`, each a patch in
 without contacts, which LVS of the OTA catches, and a header of two units a
 row in the schematic and the drawing, which the drawn_drop row catches at
 ss_hot.
+
+Two more are listed in `signoff/delis.toml`: the calibration adding one code
+to the lowest clean code instead of two, which the logic_bench row catches,
+and the one-shot's timer resistor ten times longer, which moves the
+off-time that the model takes and fails the model_repeated row. The sign-off
+run of commit 333f5b2 caught both.
 
 ## Commands
 
