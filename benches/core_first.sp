@@ -74,6 +74,8 @@ let tcal_at   = tcal_check
 .include $ROOT/benches/include/measure_calibration.sp
 
 * static trip at the calibrated code
+* 0 stays where tarmed or tmask was not measured, because a let that
+* fails keeps what its vector held before
 let trip_report = 0
 let trip_report = cal_clean * (tmask gt tarmed)
 let ttrip_from  = tramp_start

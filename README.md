@@ -57,7 +57,7 @@ caught.
 | threshold (mA, calibrated) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
 | threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 23.6 to 25.3 in 19 seeds | | | | seed 2 stopped, pending |
 | threshold_uncalibrated (mA, code 16, reported) | none | 34.7 | 32.2 | 31.6 | 37.4 | reported |
-| threshold_uncalibrated_mismatch (mA, reported) | none | not measured, seed 2 stopped | | | | reported |
+| threshold_uncalibrated_mismatch (mA, 20 seeds at tt, reported) | none | 27.9 to 38.4 in 19 seeds | | | | seed 2 stopped, listed |
 | quiescent (uA, zero load) | at most 50 | 26.1 | | | | met |
 | scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | | met |
 | scr_latches (mA) | at least 60 | 120.3 | 99.2 | 101.6 | 141.1 | met |
