@@ -15,7 +15,7 @@ PYTHON_EXE   ?= /opt/eda/bin/python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHON_EXE KLAYOUT_PATH
 
-.PHONY: all rtl layout extracted rules test signoff check guard model logic flow reclose powerup crossings mismatch plots clean
+.PHONY: all rtl layout extracted rules test signoff check guard model logic flow reclose powerup crossings mismatch drift plots clean
 
 all: rtl extracted
 
@@ -103,6 +103,7 @@ $(RECORDS)/records.toml: signoff/delis.toml
 	printf '\n[[bench]]\nname = "reclose"\ndeck = "benches/reclose.sp"\n' >> $@
 	printf '\n[[bench]]\nname = "powerup"\ndeck = "benches/powerup.sp"\n' >> $@
 	printf '\n[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n' >> $@
+	printf '\n[[bench]]\nname = "drift"\ndeck = "benches/drift.sp"\n' >> $@
 
 reclose: $(RECORDS)/records.toml
 	for corner in $(CORNERS); do \
@@ -148,13 +149,40 @@ crossings: $(RECORDS)/crossings.toml rtl extracted
 # ------------------------------------------------------------------------------
 # Mismatch of the trip
 # ------------------------------------------------------------------------------
-# The threshold_mismatch rows hold 20 fixed seeds at tt. These are the same
-# seeds at the hot corners. A trip run takes about 4 minutes.
+# The 20 fixed seeds of the sign-off's mismatch rows, at tt, ss_hot and ff_hot.
+# A trip run takes about 3 minutes.
+MISMATCH := tt ss_hot ff_hot
+
 mismatch: $(RECORDS)/records.toml rtl extracted
-	for corner in ss_hot ff_hot; do \
+	for corner in $(MISMATCH); do \
 	  signoff sim $< trip --corner $$corner --samples 20 -j $(SIMJOBS) \
 	    --out $(BUILD)/signoff/mismatch/$$corner; \
 	done 2>&1 | tee $(RECORDS)/mismatch.txt
+
+# ------------------------------------------------------------------------------
+# Drift of the calibrated code
+# ------------------------------------------------------------------------------
+# The code that the trip bench calibrates at one corner runs the boot workload
+# at another as a fixed code: the code of ss_cold at ss_hot, and that of tt at
+# ff_hot. drift.txt names the run that gave each code. A run that gives no
+# code or no count is recorded and fails the target.
+DRIFT := ss_cold:ss_hot tt:ff_hot
+
+drift: $(RECORDS)/records.toml rtl extracted
+	( status=0; \
+	  for pair in $(DRIFT); do \
+	    source=$${pair%%:*}; target=$${pair##*:}; \
+	    out=$(BUILD)/signoff/drift/trip_$$source; \
+	    signoff sim $< trip --corner $$source --samples 0 --out $$out; \
+	    code=$$(sed -n 's/^cal_code = \([0-9][0-9]*\)$$/\1/p' $$out/spec/trip/$$source/run.log); \
+	    if [ -z "$$code" ]; then \
+	      echo "drift: the trip bench at $$source gave no calibrated code ($$out)"; status=1; continue; \
+	    fi; \
+	    echo "drift: code $$code from the trip bench at $$source ($$out), applied at $$target"; \
+	    signoff sim $< drift --corner $$target --samples 0 --at code=$$code \
+	      --out $(BUILD)/signoff/drift/drift_$$target || status=1; \
+	  done; exit $$status ) 2>&1 | tee $(RECORDS)/drift.txt; \
+	exit $${PIPESTATUS[0]}
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -2,6 +2,7 @@
 
 .include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/codes.sp
+.include $ROOT/benches/include/stairs.sp
 .include $ROOT/benches/include/calibration.sp
 .include $ROOT/cells/delis.sp
 
@@ -12,15 +13,19 @@
 * lead later, so the logic runs for up to 7 us with the guard unpowered. The
 * one-shot then holds the header off through its power-up hold and the soft
 * release, and the logic must wait for armed. Calibration under the boot
-* workload ends by 30 us, and a 4 mA/us ramp with the workload off takes the
-* static trip at the calibrated code.
-.param lead        = 3u
-.param tcal_start  = 2.5u
-.param tcal_check  = 31.5u
-.param twork_off   = 32u
-.param tramp_start = 32.5u
-.param tramp_end   = 40.5u
-.param tstop       = 41u
+* workload ends by 30 us. With the workload off, the bench then holds mask
+* high and takes the static trip at the calibrated code in DC steps, as the
+* trip bench does.
+.param lead       = 3u
+.param tcal_start = 2.5u
+.param tcal_check = 31.5u
+.param twork_off  = 32u
+.param tforce_on  = {twork_off + 0.2u}
+.param tcal       = {twork_off + 0.5u}
+.param tcal_back  = {tcal + 4u}
+.param tcal_stair = {tcal_back + 1.5u}
+.param tcal_end   = {tcal_stair + 10.6u}
+.param tstop      = {tcal_end}
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -29,13 +34,20 @@ vsource  raw 0  pwl(0 0  {lead} 0  {lead+2u} {vdd})
 rsource  raw vdd  1
 xcore    vdd_core vref  bench_core
 
-xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
+xdut     vdd 0 vdd_dut vss_dom vref vdd_core code4 code3 code2 code1 code0 mask_dut trip armed  delis
 vheader  vdd_dut vdd_dom  0
 xdomain  vdd_dom vss_dom  bench_domain
 
-* ramped domain load, in mA as a control voltage
-vramp    ramp 0  pwl(0 10  {tramp_start-100n} 10  {tramp_start} 16  {tramp_end} 48  {tramp_end+100n} 10)
-bramp    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
+* mask, the logic's or the bench's, through 1 kohm like the logic's own
+vforce   force 0  pwl(0 0  {tforce_on} 0  {tforce_on+10n} 1)
+bmask    mask_in 0  v = max(v(mask), v(force) * v(vdd_core))
+rmask    mask_in mask_dut  1k
+
+* domain load, 10 mA plus the measurement, in mA as a control voltage
+xcal     extra_cal trip vdd_core  bench_stairs  tlocate={tcal} from_ma=6 rate=8 tback={tcal_back}
++ back=6 tstair={tcal_stair} step=0.25 dwell=0.4u steps=26 tend={tcal_end}
+bramp    ramp 0  v = 10 + v(extra_cal)
+bload    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 0.3)
 
 * boot workload from the start, as the domain's I/O would run once powered
 venable  enable 0  1
@@ -44,19 +56,25 @@ xwork    vdd_dom vss_dom enable  bench_workload start=0 cycles={floor(twork_off/
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
+* The 10 ns step limit lets the quiet steps run fast. The logic's outputs are
+* delayed past it, because d_cosim cannot take back a step that an output
+* change cuts short.
+.param cal_delay = 12n
+.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11 klu
 .csparam lead = {lead}
 .csparam tcal_check = {tcal_check}
 .csparam twork_off = {twork_off}
-.csparam tramp_start = {tramp_start}
-.csparam tramp_end = {tramp_end}
+.csparam tcal = {tcal}
+.csparam tcal_back = {tcal_back}
+.csparam tcal_stair = {tcal_stair}
+.csparam tcal_end = {tcal_end}
 .csparam tstop = {tstop}
 .save v(vdd) v(vdd_dom) v(vss_dom) v(trip) v(armed) v(mask) v(cal_done) v(cal_fail) v(ramp)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
-tran 2n $&tstop
+tran 2n $&tstop 0 10n
 
 * nothing moves before vdd
 meas tran trip_early max v(trip) from=0 to=$&lead
@@ -76,11 +94,14 @@ let tcal_at   = tcal_check
 * static trip at the calibrated code
 * 0 stays where tarmed or tmask was not measured, because a let that
 * fails keeps what its vector held before
-let trip_report = 0
-let trip_report = cal_clean * (tmask gt tarmed)
-let ttrip_from  = tramp_start
-let ttrip_to    = tramp_end
-set trip_figure = trip_ma
+let trip_report  = 0
+let trip_report  = cal_clean * (tmask gt tarmed)
+let tlocate_from = tcal
+let tlocate_to   = tcal_back
+let tstair_from  = tcal_stair
+let tstair_to    = tcal_end
+let trip_step    = 0.25
+set trip_figure  = trip_ma
 .include $ROOT/benches/include/measure_trip.sp
 if trip_report < 0.5
   echo "core_first bench: calibration did not end cleanly after the guard was armed, so the trip is not reported"

@@ -8,10 +8,11 @@
 *   cal_done, cal_fail                  driven through 1 kohm each
 * Every other node begins with cal_.
 
-* rst_n rises at tcal_start. A deck's own .param tcal_start placed after this
+* rst_n rises at tcal_start. A deck's own .param tcal_start or cal_delay placed after this
 * include overrides the default, because the last definition wins.
 
 .param tcal_start = 4u
+.param cal_delay  = 3n
 
 * ------------------------------------------------------------------------------
 * Clock and reset
@@ -47,12 +48,12 @@ acal_dut   [cal_clk_d cal_rst_d cal_trip_d cal_armed_d]
 +          [cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d cal_mask_d cal_done_d cal_fail_d]
 +          cal_logic
 * delay is the logic's clock-to-output time as the analog side sees it. Longer
-* than the largest time step (2 ns), it lets every output change be scheduled
-* directly. With the default 1 ns, an output found later than 1 ns into a step
+* than the largest time step (2 ns, or the deck's own limit, with cal_delay
+* set past it), it lets every output change be scheduled directly. With the default 1 ns, an output found later than 1 ns into a step
 * makes d_cosim cut the step back, and when the shortened step is cut again
 * the logic is asked for a time before its own ("time reversal"). 5 and 10 ns
 * stopped the trip bench at ss_cold (design notes 6.8).
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration_cosim.vvp"] delay=3n
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration_cosim.vvp"] delay={cal_delay}
 
 * ------------------------------------------------------------------------------
 * Outputs

@@ -2,7 +2,7 @@
 
 .include measure_trip_waves.sp
 
-.param tdone = 37.7u
+.param tdone = 45.7u
 
 .control
 .include measure_trip_run.sp

@@ -1,4 +1,4 @@
-* measure_trip_no_edge.sp    trip measures, no trip edge on the second ramp
+* measure_trip_no_edge.sp    trip measures, no trip edge on the calibrated steps
 
 .include measure_trip_waves.sp
 

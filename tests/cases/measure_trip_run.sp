@@ -6,10 +6,13 @@
 set num_threads=1
 tran 2n $&tstop
 
-let ttrip_from  = traw_start
-let ttrip_to    = traw_end
-let trip_report = 1
-set trip_figure = raw_ma
+let tlocate_from = traw
+let tlocate_to   = traw_back
+let tstair_from  = traw_stair
+let tstair_to    = traw_end
+let trip_step    = step
+let trip_report  = 1
+set trip_figure  = raw_ma
 .include ../../benches/include/measure_trip.sp
 
 let tcal_from = tcal_check
@@ -24,8 +27,10 @@ let ttap_to      = tcal_check
 let crest_report = cal_clean
 .include ../../benches/include/measure_crest.sp
 
-let ttrip_from  = tramp_start
-let ttrip_to    = tramp_end
-let trip_report = cal_clean
-set trip_figure = trip_ma
+let tlocate_from = tcal
+let tlocate_to   = tcal_back
+let tstair_from  = tcal_stair
+let tstair_to    = tcal_end
+let trip_report  = cal_clean
+set trip_figure  = trip_ma
 .include ../../benches/include/measure_trip.sp

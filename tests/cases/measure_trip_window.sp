@@ -1,8 +1,8 @@
-* measure_trip_window.sp    trip measures, second ramp past the end of the run
+* measure_trip_window.sp    trip measures, calibrated steps past the end of the run
 
 .include measure_trip_waves.sp
 
-.param tramp_end = 50u
+.param tcal_end = 64u
 
 .control
 .include measure_trip_run.sp

@@ -156,33 +156,35 @@ expect guard_no_flag      events_cleared   0
 # ------------------------------------------------------------------------------
 # Trip bench
 # ------------------------------------------------------------------------------
-# The flag rises at 34 mA on the first ramp and at 24.8 mA on the second, and
-# falls 4 mA later on each.
-for case in trip_clean trip_cal_fail trip_cal_late trip_window trip_no_edge trip_no_ramp trip_no_code; do
+# The flag rises on the raw steps at 34.25 mA, 4.25 mA above their start, and
+# on the calibrated steps at 25 mA, 4 mA above theirs, so the figures lie half
+# a 0.25 mA step lower.
+for case in trip_clean trip_cal_fail trip_cal_late trip_window trip_no_edge trip_no_ramp trip_no_code \
+            trip_no_locate trip_flag_high trip_near; do
   run "$case"
 done
 
-expect trip_clean         raw_ma           34
+expect trip_clean         raw_ma           34.125
 expect trip_clean         cal_code         22
 expect trip_clean         crest_margin_mv  30
-expect trip_clean         trip_ma          24.8
+expect trip_clean         trip_ma          24.875
 quiet trip_clean
 
-expect trip_cal_fail      raw_ma           34
+expect trip_cal_fail      raw_ma           34.125
 expect trip_cal_fail      cal_code         22
 expect trip_cal_fail      crest_margin_mv  -
 expect trip_cal_fail      trip_ma          -
 quiet trip_cal_fail
 
-expect trip_cal_late      raw_ma           34
+expect trip_cal_late      raw_ma           34.125
 expect trip_cal_late      crest_margin_mv  -
 expect trip_cal_late      trip_ma          -
 
-expect trip_window        raw_ma           34
+expect trip_window        raw_ma           34.125
 expect trip_window        crest_margin_mv  30
 expect trip_window        trip_ma          -
 
-expect trip_no_edge       raw_ma           34
+expect trip_no_edge       raw_ma           34.125
 expect trip_no_edge       crest_margin_mv  30
 expect trip_no_edge       trip_ma          -
 
@@ -191,8 +193,17 @@ expect trip_no_ramp       raw_ma           -
 expect trip_no_ramp       trip_ma          -
 
 expect trip_no_code       cal_code         -
-expect trip_no_code       raw_ma           34
-expect trip_no_code       trip_ma          24.8
+expect trip_no_code       raw_ma           34.125
+expect trip_no_code       trip_ma          24.875
+
+expect trip_no_locate     raw_ma           -
+expect trip_no_locate     trip_ma          24.875
+
+expect trip_flag_high     raw_ma           34.125
+expect trip_flag_high     trip_ma          -
+
+expect trip_near          raw_ma           -
+expect trip_near          trip_ma          24.875
 
 echo "$checks checks, $failed failed"
 [ "$failed" -eq 0 ]
