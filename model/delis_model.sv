@@ -6,7 +6,8 @@
 
 // The defaults are the figures that model/run.py extracted from the block decks
 // at tt on the drawn core and header (signoff sim of the model bench at tt);
-// the model bench passes each corner's own figures instead.
+// the model bench passes each corner's own figures instead. The two coarse trip
+// defaults are the driver's nominal design figures, not extracted.
 module delis_model #(
     // time step
     parameter real STEP_NS               = 0.25,     // ns
@@ -29,12 +30,14 @@ module delis_model #(
     parameter real RECLOSE_OFFSET_V      = 0.0219,   // V, from the cut to the final pull-down
     parameter real CMP_OFFSET_V          = 0.0,      // V, middle of the switching points less the tap
     parameter real CMP_HYST_V            = 0.0171,   // V, rising less falling switching point
+    parameter real COARSE_MA             = 65.0,     // mA of footer current, coarse trip threshold
 
     // timing
     parameter real SENSE_DELAY_NS        = 9.2,      // ns, pure delay of the sense path
     parameter real SENSE_TAU_NS          = 55.1,     // ns, first-order time constant of the sense path
     parameter real CMP_RISE_NS           = 16.0,     // ns, comparator delay, rising
     parameter real CMP_FALL_NS           = 24.5,     // ns, comparator delay, falling
+    parameter real COARSE_NS             = 20.0,     // ns, footer current crossing COARSE_MA to the one-shot
     parameter real CUT_NS                = 1.7,      // ns, comparator rise to header current below 1 mA
     parameter real OFFTIME_NS            = 765.0,    // ns, comparator fall to the end of the hold
     parameter real DEAD_NS               = 230.0,    // ns, end of the hold to header conduction
@@ -51,12 +54,12 @@ module delis_model #(
     input  real        vdd,          // interface supply at the bench source, V (0 while it is down; it may ramp)
     input  logic       core_on,      // vdd_core present; without it the level shifters give code 16, mask 0
     input  logic [4:0] code,         // threshold code from the logic
-    input  logic       mask,         // 1 holds the header on; one-shot and trip flag still run
+    input  logic       mask,         // 1 holds the header on, except during a coarse event; one-shot and trip flag still run
     input  real        load_ma,      // resistive domain load, mA at full supply
     input  real        workload_ma,  // switching current drawn now, mA at full supply (the bench makes the pulses)
     input  logic       scr_trigger,  // trigger pulse into the bench SCR
     output logic       trip,         // 1 while the one-shot holds the header off; 0 without vdd or core_on
-    output logic       armed,        // vdd up and the power-up hold and soft start over (the driver's armed flag)
+    output logic       armed,        // the driver's final latch: low from a real cut to the end of the soft release
     output real        v_domain,     // vdd_dom - vss_dom, V
     output real        i_header_ma,  // header current, mA
     output real        i_scr_ma,     // SCR current, mA
@@ -72,6 +75,7 @@ module delis_model #(
     localparam real STEP_S       = STEP_NS * 1.0e-9;
     localparam real FILTER_ALPHA = 1.0 - $exp(-STEP_NS / SENSE_TAU_NS);
     localparam int  DELAY_STEPS  = $rtoi(SENSE_DELAY_NS / STEP_NS + 0.5);
+    localparam int  COARSE_STEPS = $rtoi(COARSE_NS / STEP_NS + 0.5);
     localparam int  DELAY_SIZE   = 1024;
     localparam real RAMP_A       = C_DOMAIN_F * RAMP_V_PER_US * 1.0e6;
 
@@ -92,8 +96,10 @@ module delis_model #(
     logic       mask_on;
     logic [4:0] code_on;
     logic       decision, cmp, running, hold, final_on, settling;
+    logic       coarse, coarse_event;
     real        cmp_ns, oneshot_ns, cut_ns, phase_ns, final_ns;
     real        delayed [0:DELAY_SIZE-1];
+    logic       over [0:DELAY_SIZE-1];
     int         delay_index;
     real        footer_ma, target_v, tap_v, rise_v, fall_v;
     real        i_load, i_work, i_out, i_header, i_limit, v_next;
@@ -116,28 +122,34 @@ module delis_model #(
     initial begin
         if (DELAY_STEPS >= DELAY_SIZE)
             $fatal(1, "delis_model: SENSE_DELAY_NS needs more than %0d steps", DELAY_SIZE);
-        for (int i = 0; i < DELAY_SIZE; i++)
+        if (COARSE_STEPS >= DELAY_SIZE)
+            $fatal(1, "delis_model: COARSE_NS needs more than %0d steps", DELAY_SIZE);
+        for (int i = 0; i < DELAY_SIZE; i++) begin
             delayed[i] = 0.0;
-        delay_index = 0;
-        header      = HEADER_OFF;
-        tick        = 1'b0;
-        decision    = 1'b0;
-        cmp         = 1'b0;
-        running     = 1'b1;
-        hold        = 1'b1;
-        final_on    = 1'b0;
-        settling    = 1'b0;
-        cmp_ns      = 0.0;
-        oneshot_ns  = 0.0;
-        cut_ns      = 0.0;
-        phase_ns    = 0.0;
-        final_ns    = 0.0;
-        i_header    = 0.0;
-        trip        = 1'b0;
-        armed       = 1'b0;
-        v_domain    = 0.0;
-        i_header_ma = 0.0;
-        v_sense     = 0.0;
+            over[i]    = 1'b0;
+        end
+        delay_index  = 0;
+        header       = HEADER_OFF;
+        tick         = 1'b0;
+        decision     = 1'b0;
+        cmp          = 1'b0;
+        coarse       = 1'b0;
+        coarse_event = 1'b0;
+        running      = 1'b1;
+        hold         = 1'b1;
+        final_on     = 1'b0;
+        settling     = 1'b0;
+        cmp_ns       = 0.0;
+        oneshot_ns   = 0.0;
+        cut_ns       = 0.0;
+        phase_ns     = 0.0;
+        final_ns     = 0.0;
+        i_header     = 0.0;
+        trip         = 1'b0;
+        armed        = 1'b0;
+        v_domain     = 0.0;
+        i_header_ma  = 0.0;
+        v_sense      = 0.0;
     end
 
     // -------------------------------------------------------------------------
@@ -147,12 +159,10 @@ module delis_model #(
     always #(STEP_NS) begin
         vdd_up  = vdd > VDD_ON_V;
         code_on = core_on ? code : 5'd16;
-        mask_on = core_on && mask && vdd_up;
 
         // sense path, pure delay then first-order filter
         footer_ma = delayed[delay_index];
         delayed[(delay_index + DELAY_STEPS) % DELAY_SIZE] = i_header * 1.0e3;
-        delay_index = (delay_index + 1) % DELAY_SIZE;
         if (!vdd_up)
             target_v = 0.0;
         else if (final_on)
@@ -160,6 +170,19 @@ module delis_model #(
         else
             target_v = RECLOSE_OFFSET_V + RECLOSE_GAIN_V_PER_MA * footer_ma;
         v_sense = v_sense + FILTER_ALPHA * (target_v - v_sense);
+
+        // coarse trip, the unfiltered current against COARSE_MA after a pure delay
+        coarse = vdd_up && over[delay_index];
+        over[(delay_index + COARSE_STEPS) % DELAY_SIZE] = i_header * 1.0e3 > COARSE_MA;
+        delay_index = (delay_index + 1) % DELAY_SIZE;
+
+        // A coarse event holds until the soft release is complete, and mask
+        // has no effect meanwhile.
+        if (!vdd_up)
+            coarse_event = 1'b0;
+        else if (coarse)
+            coarse_event = 1'b1;
+        mask_on = core_on && mask && vdd_up && !coarse_event;
 
         // comparator, hysteresis about the tap and an inertial delay
         tap_v  = TAP_LOW_V + TAP_STEP_V * code_on;
@@ -184,22 +207,24 @@ module delis_model #(
             cmp_ns = 0.0;
         end
 
-        // one-shot, timed from the comparator fall or from power-up
-        if (!vdd_up || cmp)
+        // one-shot, timed from the fall of the comparator or coarse trip, or from power-up
+        if (!vdd_up || cmp || coarse)
             oneshot_ns = 0.0;
         else if (oneshot_ns < OFFTIME_NS)
             oneshot_ns = oneshot_ns + STEP_NS;
         running = oneshot_ns < OFFTIME_NS;
-        hold    = cmp || running;
+        hold    = cmp || coarse || running;
 
-        // header: cut, dead time, ramp and final pull-down
+        // Header: cut, dead time, ramp and final pull-down. A trip under
+        // mask leaves the final latch set, and the latch sets under mask once
+        // the one-shot is idle.
         if (!vdd_up) begin
             header   = HEADER_OFF;
             final_on = 1'b0;
             cut_ns   = 0.0;
         end else if (mask_on) begin
             header   = HEADER_ON;
-            final_on = !hold;
+            final_on = final_on || !hold;
             cut_ns   = 0.0;
         end else if (hold) begin
             final_on = 1'b0;
@@ -232,8 +257,9 @@ module delis_model #(
                     if (settling)
                         final_ns = final_ns + STEP_NS;
                     if (final_ns >= FINAL_NS) begin
-                        header   = HEADER_ON;
-                        final_on = 1'b1;
+                        header       = HEADER_ON;
+                        final_on     = 1'b1;
+                        coarse_event = 1'b0;
                     end
                 end
                 HEADER_ON: final_on = 1'b1;

@@ -19,13 +19,15 @@ module calibration (
     // Constants
     // -------------------------------------------------------------------------
 
-    localparam logic [4:0] RESET_CODE   = 5'd16;
-    localparam logic [4:0] MAX_CODE     = 5'd31;
-    localparam logic [4:0] SETTLE_MIN   = 5'd16;
-    localparam logic [4:0] SETTLE_LIMIT = 5'd30;
-    localparam logic [2:0] QUIET_CYCLES = 3'd4;
-    localparam logic [3:0] WATCH_CYCLES = 4'd10;
-    localparam logic [5:0] MARGIN       = 6'd2;
+    localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] MAX_CODE      = 5'd31;
+    localparam logic [6:0] SETTLE_MIN    = 7'd16;
+    localparam logic [6:0] SETTLE_LIMIT  = 7'd30;
+    localparam logic [6:0] RECOVER_LIMIT = 7'd100;
+    localparam logic [2:0] QUIET_CYCLES  = 3'd4;
+    localparam logic [6:0] WATCH_CYCLES  = 7'd10;
+    localparam logic [5:0] MARGIN        = 6'd2;
+    localparam logic [1:0] MAX_RESTARTS  = 2'd2;
 
     typedef enum logic [2:0] {
         WAIT_ARMED,
@@ -33,6 +35,7 @@ module calibration (
         SETTLE,
         WATCH,
         DECIDE,
+        RECOVER,
         RELEASE,
         FINISHED
     } state_t;
@@ -103,10 +106,12 @@ module calibration (
     // -------------------------------------------------------------------------
 
     state_t     state;
-    logic [4:0] count;
+    logic [6:0] count;
     logic [2:0] bit_index;
     logic [4:0] kept;
+    logic [1:0] restarts;
     logic       any_trip;
+    logic       check_trial;
     logic       final_trial;
     logic       tripped;
     logic       failed;
@@ -123,16 +128,26 @@ module calibration (
 
     assign bit_mask    = 5'd1 << bit_index;
     assign kept_next   = tripped ? (kept | bit_mask) : kept;
-    assign result_wide = {1'b0, kept_next} + 6'd1 + MARGIN;
+    assign result_wide = {1'b0, kept} + 6'd1 + MARGIN;
     assign result      = result_wide[5] ? MAX_CODE : result_wide[4:0];
+
+    // With mask high the header opens only on a coarse event, and that
+    // takes armed low. The trial is void and the search starts again.
+    logic searching, latch_cut, search_again;
+
+    assign searching    = state == SETTLE || state == WATCH || state == DECIDE;
+    assign latch_cut    = searching && !armed_sync;
+    assign search_again = (check_trial && !tripped) || (final_trial && tripped);
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
             state       <= WAIT_ARMED;
-            count       <= 5'd0;
+            count       <= 7'd0;
             bit_index   <= 3'd4;
             kept        <= 5'd0;
+            restarts    <= 2'd0;
             any_trip    <= 1'b0;
+            check_trial <= 1'b0;
             final_trial <= 1'b0;
             tripped     <= 1'b0;
             failed      <= 1'b0;
@@ -140,6 +155,12 @@ module calibration (
             mask        <= 1'b0;
             done        <= 1'b0;
             fail        <= 1'b0;
+        end else if (latch_cut) begin
+            // code 31, so that the workload cannot cut the soft release again
+            code    <= MAX_CODE;
+            count   <= 7'd0;
+            tripped <= 1'b0;
+            state   <= RECOVER;
         end else begin
             case (state)
 
@@ -151,24 +172,30 @@ module calibration (
                         state <= START;
                 end
 
-                // first trial at the top bit
+                // search from the top bit, after reset or a restart
                 START: begin
-                    mask  <= 1'b1;
-                    code  <= RESET_CODE;
-                    count <= 5'd0;
-                    state <= SETTLE;
+                    mask        <= 1'b1;
+                    code        <= RESET_CODE;
+                    count       <= 7'd0;
+                    bit_index   <= 3'd4;
+                    kept        <= 5'd0;
+                    any_trip    <= 1'b0;
+                    check_trial <= 1'b0;
+                    final_trial <= 1'b0;
+                    tripped     <= 1'b0;
+                    state       <= SETTLE;
                 end
 
                 // settle for at least SETTLE_MIN cycles and a quiet trip
                 SETTLE: begin
-                    if (count + 5'd1 == SETTLE_LIMIT) begin
+                    if (count + 7'd1 == SETTLE_LIMIT) begin
                         tripped <= 1'b1;
                         state   <= DECIDE;
-                    end else if (count + 5'd1 >= SETTLE_MIN && quiet_done) begin
-                        count <= 5'd0;
+                    end else if (count + 7'd1 >= SETTLE_MIN && quiet_done) begin
+                        count <= 7'd0;
                         state <= WATCH;
                     end else begin
-                        count <= count + 5'd1;
+                        count <= count + 7'd1;
                     end
                 end
 
@@ -178,22 +205,36 @@ module calibration (
                     if (trip_sync) begin
                         tripped <= 1'b1;
                         state   <= DECIDE;
-                    end else if (count + 5'd1 == {1'b0, WATCH_CYCLES}) begin
+                    end else if (count + 7'd1 == WATCH_CYCLES) begin
                         state <= DECIDE;
                     end else begin
-                        count <= count + 5'd1;
+                        count <= count + 7'd1;
                     end
                 end
 
-                // next code, final trial or exit
+                // A single spurious trip can only add a kept bit, and the
+                // code kept then no longer trips. The check trial repeats the
+                // highest code that tripped, and a clean check or a tripping
+                // final trial starts the search again.
                 DECIDE: begin
-                    count <= 5'd0;
-                    if (final_trial) begin
-                        if (tripped) begin
+                    count   <= 7'd0;
+                    tripped <= 1'b0;
+                    if (search_again) begin
+                        if (restarts == MAX_RESTARTS) begin
                             failed <= 1'b1;
                             code   <= MAX_CODE;
+                            state  <= RELEASE;
+                        end else begin
+                            restarts <= restarts + 2'd1;
+                            state    <= START;
                         end
+                    end else if (final_trial) begin
                         state <= RELEASE;
+                    end else if (check_trial) begin
+                        check_trial <= 1'b0;
+                        final_trial <= 1'b1;
+                        code        <= result;
+                        state       <= SETTLE;
                     end else begin
                         kept     <= kept_next;
                         any_trip <= any_trip | tripped;
@@ -210,31 +251,48 @@ module calibration (
                             code   <= MAX_CODE;
                             state  <= RELEASE;
                         end else begin
-                            final_trial <= 1'b1;
-                            code        <= result;
+                            check_trial <= 1'b1;
+                            code        <= kept_next;
                             state       <= SETTLE;
                         end
                     end
-                    tripped <= 1'b0;
+                end
+
+                // wait for the soft release after a latch, then search again
+                RECOVER: begin
+                    if (armed_sync && quiet_done) begin
+                        count <= 7'd0;
+                        if (restarts == MAX_RESTARTS) begin
+                            failed <= 1'b1;
+                            state  <= RELEASE;
+                        end else begin
+                            restarts <= restarts + 2'd1;
+                            state    <= START;
+                        end
+                    end else if (count + 7'd1 == RECOVER_LIMIT) begin
+                        count  <= 7'd0;
+                        failed <= 1'b1;
+                        state  <= RELEASE;
+                    end else begin
+                        count <= count + 7'd1;
+                    end
                 end
 
                 // Mask falls only while the one-shot is idle. A code 31 that
                 // trips on every pulse never lets it idle, so the wait is
                 // bounded like a settle and the guard is armed regardless.
                 RELEASE: begin
-                    if (quiet_done || count + 5'd1 == SETTLE_LIMIT) begin
+                    if (quiet_done || count + 7'd1 == SETTLE_LIMIT) begin
                         mask  <= 1'b0;
                         done  <= 1'b1;
                         fail  <= failed;
                         state <= FINISHED;
                     end else begin
-                        count <= count + 5'd1;
+                        count <= count + 7'd1;
                     end
                 end
 
                 FINISHED: ;
-
-                default: state <= WAIT_ARMED;
             endcase
         end
     end

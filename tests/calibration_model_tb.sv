@@ -13,14 +13,20 @@ module calibration_model_tb;
     localparam real    CLOCK_PERIOD  = 100.0;
     localparam real    PULSE_OFFSET  = 50.0;      // workload pulse after each rising edge
     localparam real    PULSE_WIDTH   = 20.0;
+    localparam real    GLITCH_WIDTH  = 80.0;      // one long pulse, the spurious trip
     localparam real    SUPPLY        = 3.3;
     localparam real    SUPPLY_RAMP   = 2000.0;    // 0 to 3.3 V
     localparam real    LOAD_MA       = 10.0;
-    localparam integer DONE_CYCLES   = 220;       // 22 us from armed
+    localparam integer DONE_CYCLES   = 300;       // 30 us from armed, one search
+    localparam integer RECOVER_CYCLES = 100;      // bounded wait for armed after a latch
     localparam integer ARMED_CYCLES  = 200;       // 20 us from vdd
     localparam integer QUIET_CYCLES  = 100;       // workload cycles after calibration
     localparam integer PROBE_SETTLE  = 40;        // cycles before a reference watch
     localparam integer PROBE_WATCH   = 10;        // cycles of a reference watch
+    localparam real    TRIGGER_NS    = 90.0;      // SCR trigger pulse
+    localparam real    SAMPLE_NS     = 0.25;
+    localparam real    CUT_MA        = 1.0;
+    localparam real    STOP_MAX_NS   = 1000.0;
 
     localparam logic [4:0] RESET_CODE = 5'd16;
 
@@ -49,15 +55,23 @@ module calibration_model_tb;
     real  workload_ma;
     logic workload_on;
     logic pulses_wanted;
+    logic glitch_wanted;
+    logic scr_trigger;
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
 
-    // the 40 mA boot pulses, 20 ns every 100 ns
+    // The 40 mA boot pulses, 20 ns every 100 ns. A glitch widens the first
+    // pulse of the logic's first watch window.
     always @(posedge clk) begin
         #(PULSE_OFFSET);
         if (workload_on) begin
             workload_ma = pulse_ma;
-            #(PULSE_WIDTH);
+            if (glitch_wanted && logic_under_test.state == logic_under_test.WATCH) begin
+                glitch_wanted = 1'b0;
+                #(GLITCH_WIDTH);
+            end else begin
+                #(PULSE_WIDTH);
+            end
         end
         workload_ma = 0.0;
     end
@@ -93,7 +107,7 @@ module calibration_model_tb;
         .mask        (model_mask),
         .load_ma     (load_ma),
         .workload_ma (workload_ma),
-        .scr_trigger (1'b0),
+        .scr_trigger (scr_trigger),
         .trip        (trip),
         .armed       (armed),
         .v_domain    (v_domain),
@@ -204,6 +218,39 @@ module calibration_model_tb;
             late_trips = late_trips + 1;
 
     // -------------------------------------------------------------------------
+    // Latch event
+    // -------------------------------------------------------------------------
+
+    // Stop time from the trigger to the header current below 1 mA, negative
+    // when not found. Times are interpolated between samples.
+    real  stop_ns;
+    real  header_at_trigger;
+    logic scr_latched;
+
+    task automatic trigger_latch();
+        real start, now, last_ma;
+
+        start             = $realtime;
+        stop_ns           = -1.0;
+        scr_latched       = 1'b0;
+        header_at_trigger = i_header_ma;
+        last_ma           = i_header_ma;
+        scr_trigger       = 1'b1;
+        while ($realtime < start + STOP_MAX_NS) begin
+            #(SAMPLE_NS);
+            now = $realtime;
+            if (now >= start + TRIGGER_NS)
+                scr_trigger = 1'b0;
+            if (i_scr_ma > 0.0)
+                scr_latched = 1'b1;
+            if (stop_ns < 0.0 && last_ma >= CUT_MA && i_header_ma < CUT_MA)
+                stop_ns = now - SAMPLE_NS * (CUT_MA - i_header_ma) / (last_ma - i_header_ma) - start;
+            last_ma = i_header_ma;
+        end
+        scr_trigger = 1'b0;
+    endtask
+
+    // -------------------------------------------------------------------------
     // Supply ramps and bounded waits
     // -------------------------------------------------------------------------
 
@@ -237,16 +284,24 @@ module calibration_model_tb;
     // reset-code threshold would keep it cutting through the soft start and
     // it would never arm.
 
+    // A latch is triggered latch_cycle cycles after the guard is armed, and a
+    // glitch widens one pulse in the first watch. Each costs one search.
     task automatic calibrate(input string name, input real pulse, input real load,
-                             input logic pulses, input real vdd_lead);
-        integer lowest, expected_code, errors_before, cycles;
+                             input logic pulses, input real vdd_lead, input integer latch_cycle,
+                             input logic glitch);
+        integer lowest, expected_code, errors_before, cycles, limit, restarts;
         logic   expected_fail;
+        string  stop_text;
 
         errors_before = failures;
         pulse_ma      = pulse;
         load_ma       = load;
         pulses_wanted = pulses;
         workload_on   = 1'b0;
+        glitch_wanted = 1'b0;
+        stop_ns       = -1.0;
+        restarts      = latch_cycle >= 0 || glitch ? 1 : 0;
+        limit         = (restarts + 1) * DONE_CYCLES + restarts * RECOVER_CYCLES;
 
         // reference search, with the logic in reset and vdd down
         rst_n   = 1'b0;
@@ -268,20 +323,34 @@ module calibration_model_tb;
               $sformatf("outputs %b %b%b%b before vdd", code, mask, done, fail));
         ramp_supply(1'b0);
         wait_armed(1'b0, name);
-        workload_on = pulses_wanted;
+        workload_on   = pulses_wanted;
+        glitch_wanted = glitch;
 
         cycles = 0;
-        while (done !== 1'b1 && cycles < DONE_CYCLES) begin
+        while (done !== 1'b1 && cycles < limit) begin
+            if (cycles == latch_cycle) begin
+                check(name, mask === 1'b1 && done === 1'b0, "latch triggered outside the search");
+                fork trigger_latch(); join_none
+            end
             @(posedge clk);
             cycles = cycles + 1;
         end
 
-        check(name, done === 1'b1, $sformatf("done not set within %0d cycles of armed", DONE_CYCLES));
+        check(name, done === 1'b1, $sformatf("done not set within %0d cycles of armed", limit));
         check(name, fail === expected_fail, $sformatf("fail %b, expected %b", fail, expected_fail));
         check(name, code === expected_code[4:0], $sformatf("code %0d, expected %0d", code, expected_code));
         check(name, mask === 1'b0, "mask still set");
         check(name, !mask_early, "mask rose before the guard was armed");
         check(name, !flag_unpowered, "trip flag high without vdd");
+        check(name, expected_fail || logic_under_test.restarts == restarts,
+              $sformatf("%0d restarts, expected %0d", logic_under_test.restarts, restarts));
+        check(name, !glitch_wanted, "no watch window for the glitch");
+        if (latch_cycle >= 0) begin
+            check(name, scr_latched && header_at_trigger >= 5.0,
+                  $sformatf("no latch under load (%0.1f mA at the trigger)", header_at_trigger));
+            check(name, stop_ns >= 0.0 && stop_ns <= STOP_MAX_NS,
+                  "header current not below 1 mA within 1 us of the trigger");
+        end
 
         // the result holds, and a good code rides the workload without a trip
         late_trips = 0;
@@ -291,9 +360,12 @@ module calibration_model_tb;
         check(name, late_trips == 0, $sformatf("%0d trips in %0d workload cycles", late_trips, QUIET_CYCLES));
         check(name, code === expected_code[4:0] && done === 1'b1 && mask === 1'b0, "result not held");
 
-        $display("%s %-24s pulse %5.1f mA load %5.1f mA lead %4.1f us: lowest clean %2d, code %2d fail %b in %0d cycles",
+        stop_text = "";
+        if (latch_cycle >= 0)
+            stop_text = $sformatf(", stop %0.1f ns", stop_ns);
+        $display("%s %-24s pulse %5.1f mA load %5.1f mA lead %4.1f us: lowest clean %2d, code %2d fail %b in %0d cycles%s",
                  failures == errors_before ? "PASS" : "FAIL", name, pulse, load, vdd_lead / 1000.0,
-                 lowest, code, fail, cycles);
+                 lowest, code, fail, cycles, stop_text);
     endtask
 
     // -------------------------------------------------------------------------
@@ -310,22 +382,33 @@ module calibration_model_tb;
         load_ma     = 0.0;
         workload_ma = 0.0;
         workload_on = 1'b0;
+        glitch_wanted = 1'b0;
+        scr_trigger = 1'b0;
         counting    = 1'b0;
         late_trips  = 0;
 
-        // normal search over the workload
-        for (real pulse = 16.0; pulse <= 72.0; pulse += 8.0)
-            calibrate("search", pulse, LOAD_MA, 1'b1, 0.0);
+        // Normal search over the workload. The header current of a pulse
+        // above about 55 mA reaches the coarse trip.
+        for (real pulse = 16.0; pulse <= 48.0; pulse += 8.0)
+            calibrate("search", pulse, LOAD_MA, 1'b1, 0.0, -1, 1'b0);
 
         // workload absent
-        calibrate("no trip at any code", 40.0, LOAD_MA, 1'b0, 0.0);
+        calibrate("no trip at any code", 40.0, LOAD_MA, 1'b0, 0.0, -1, 1'b0);
 
-        // pulses above every threshold
-        calibrate("every code trips", 200.0, LOAD_MA, 1'b1, 0.0);
+        // pulses above the coarse trip, and above every threshold
+        calibrate("above the coarse trip", 72.0, LOAD_MA, 1'b1, 0.0, -1, 1'b0);
+        calibrate("every code trips", 200.0, LOAD_MA, 1'b1, 0.0, -1, 1'b0);
 
         // vdd_core and reset ahead of vdd
-        calibrate("vdd 3 us late", 40.0, LOAD_MA, 1'b1, 3000.0);
-        calibrate("vdd 7 us late", 40.0, LOAD_MA, 1'b1, 7000.0);
+        calibrate("vdd 3 us late", 40.0, LOAD_MA, 1'b1, 3000.0, -1, 1'b0);
+        calibrate("vdd 7 us late", 40.0, LOAD_MA, 1'b1, 7000.0, -1, 1'b0);
+
+        // latch early, midway and late in the search
+        for (integer cycle = 50; cycle <= 190; cycle += 70)
+            calibrate($sformatf("latch at cycle %0d", cycle), 40.0, LOAD_MA, 1'b1, 0.0, cycle, 1'b0);
+
+        // spurious trip in the first watch, at code 16
+        calibrate("glitch", 40.0, LOAD_MA, 1'b1, 0.0, -1, 1'b1);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures + unknown_outputs);

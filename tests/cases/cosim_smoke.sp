@@ -36,8 +36,9 @@ bdischarge timer 0  i = u(v(fire) - 0.5) * v(timer) / 1k
 btrip      trip_src 0  v = {vdd_core} * 0.5 * (1 - tanh(50 * (v(timer) - 0.5)))
 rtrip      trip_src trip  1k
 
-* armed is the complement of the flag
-barmed     armed_src 0  v = {vdd_core} * 0.5 * (1 + tanh(50 * (v(timer) - 0.5)))
+* Trips under mask leave the driver's final latch set, so armed stays high
+* once the power-up hold is over.
+varmed     armed_src 0  pwl(0 0  0.9u 0  0.92u {vdd_core})
 rarmed     armed_src armed  1k
 
 * code and mask loads, as the level shifter inputs
