@@ -9,19 +9,19 @@
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* Calibration ends near 23 us. The boot workload then runs 100 cycles, and two
-* SCR triggers follow under the 10 mA load, the first into the substrate and
-* the second out of the n-well. A third substrate trigger recloses onto the
-* running workload. Each event is back within 3 us, so 6 us apart leaves 3 us
-* to watch for trips after it.
+* Calibration ends near 26 us, with its check trial. The boot workload then
+* runs 100 cycles, and two SCR triggers follow under the 10 mA load, the first
+* into the substrate and the second out of the n-well. A third substrate
+* trigger recloses onto the running workload. Each event is back within 3 us,
+* so 6 us apart leaves 3 us to watch for trips after it.
 .param tcal_start = 5u
-.param twork_on   = 25u
-.param twork_off  = 35u
-.param tlatch1    = 37u
-.param tlatch2    = 43u
-.param tbusy_on   = 48u
-.param tlatch3    = 49.5u
-.param tstop      = 54.5u
+.param twork_on   = 29u
+.param twork_off  = 39u
+.param tlatch1    = 41u
+.param tlatch2    = 47u
+.param tbusy_on   = 52u
+.param tlatch3    = 53.5u
+.param tstop      = 58.5u
 
 * substrate trigger, about 43 mA for 90 ns, and n-well trigger for 35 ns
 .param vtrig = 5

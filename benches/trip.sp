@@ -31,7 +31,7 @@
 .param tforce_off = {traw_end + 1.8u}
 .param twork_on   = {tforce_off}
 .param tcal_start = {twork_on + 0.5u}
-.param tcal_check = {tcal_start + 21u}
+.param tcal_check = {tcal_start + 25u}
 .param twork_off  = {tcal_check + 0.5u}
 .param tforce2_on = {twork_off + 0.2u}
 .param tcal       = {twork_off + 0.5u}

@@ -341,3 +341,44 @@ bench's failure count whatever its exit status, adds it to the model bench's,
 and still stops when the bench exits without a count, or with a non-zero
 status and a count of zero. On a copy with the fault applied it printed
 514 failures (474 behavioural, 40 around the model).
+
+9 Static trip and calibration search
+====================================
+
+9.1 Trip flag on a ramp read high
+---------------------------------
+The trip bench took the load at the first rise of the trip flag on a
+4 mA/us ramp, with the guard free to cut. The comparator's delay at small
+overdrive and the sense filter's lag both add to that figure, and every cut
+reset the ramp's history. At tt the ramp gave 34.65 mA raw and 24.72 mA
+calibrated, against 33.92 mA and about 24.0 mA from DC steps of 0.25 mA held
+0.4 us each (``signoff sim`` of the trip bench at tt, commits 039058a and
+3caedea). The bench now holds the header on with a bench-forced mask, finds
+the trip with a fast locating ramp, steps back and climbs in DC steps. The
+figure is the load at the first step that raises the flag, less half a step.
+
+9.2 Locating ramp overshoot
+---------------------------
+With the first comparator, the 8 mA/us locating ramp overshot the static trip
+by 3.1 mA raw and 3.5 to 3.6 mA calibrated at tt, so a 4.2 mA back step left
+less than the 3 mA of stairs that the static method asks for. The back step
+is now 6 mA. The measure refuses a figure whose stairs start less than 3 mA
+below it.
+
+9.3 Step limit and the Icarus shim
+----------------------------------
+The trip bench with a 10 ns step limit stopped with 'time reversal' at 24.0 us
+at tt while the calibration model's delay was 3 ns. The calibration's delay
+in the bench include is now a parameter, and the trip and core-first benches
+set 12 ns, above the step limit. The run then took 121 s instead of 172 s with
+the same figures. KLU alone took it to 156 s.
+
+9.4 Tolerances of the static benches
+------------------------------------
+The core-first bench at ``reltol=1e-3`` with the 10 ns step limit stopped
+with 'timestep too small' at 44.8 us and 43.8 us, with and without KLU. It
+runs at ``reltol=5e-4``, as the trip bench does. The drift bench at
+``reltol=1e-3`` stopped at 1.73 us on node vdd and runs with the load bench's
+tolerances (``reltol=1e-4 abstol=1e-11 vntol=1e-5``). The guard bench with the
+10 ns step limit, KLU and the 12 ns calibration delay stopped at 14.6 us in
+the bench SCR's pnp, so it keeps its 2 ns step.
