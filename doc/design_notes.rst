@@ -382,3 +382,13 @@ runs at ``reltol=5e-4``, as the trip bench does. The drift bench at
 tolerances (``reltol=1e-4 abstol=1e-11 vntol=1e-5``). The guard bench with the
 10 ns step limit, KLU and the 12 ns calibration delay stopped at 14.6 us in
 the bench SCR's pnp, so it keeps its 2 ns step.
+
+9.5 Dummy clock loads without parasitics
+----------------------------------------
+With the restarting search, CTS balanced the clock tree with two dummy load
+cells (clkload0 and clkload1) whose outputs are left unconnected. The SPEF
+has no net for them, so the slack bench found two unannotated drivers and
+stopped at the slow corner. The flow now passes the script's own CTS
+arguments with ``-dont_use_dummy_load`` added, and ``bash flow/run.sh``
+routed the logic with no violation, 0.33 ns of slack at the slow corner and
+0.11 ns at the fast one.

@@ -44,6 +44,13 @@ export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# CTS balances with dummy load cells whose outputs stay unconnected. The SPEF
+# has no net for them, and the slack bench refuses a design with unannotated
+# drivers, so they are left out. The arguments are otherwise the script's own.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
+
 # ------------------------------------------------------------------------------
 # Routing and fill
 # ------------------------------------------------------------------------------
