@@ -1,43 +1,75 @@
 * ------------------------------------------------------------------------------
-* comparator.sp    two-stage comparator with hysteresis
+* comparator.sp    four-stage comparator with steered-current hysteresis
 * ------------------------------------------------------------------------------
 
 .subckt comparator inp inn out vdd vss
 
-* bias branch, about 2 uA
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* 2 uA reference; every current source below mirrors the 2 um PMOS unit
 xrbias    pbias vss vss  rppd  w=0.5u l=2200u
-xbias    pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
+xbias     pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
+xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=1   ; holds pbias while the tails swing
 
-* first stage, 6 uA tail
-* The input wells sit on the tail node, so the lower threshold keeps the
-* pair saturated with inn at the top tap (1.10 V) and vdd at 3.0 V.
-xtail    tail pbias vdd vdd  sg13_hv_pmos  w=6u l=2u ng=3
-* Each side is 8 um in two 4 um halves, drawn ABBA.
-xin_p_a  d1   inp  tail tail  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin_n_a  d2   inn  tail tail  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin_n_b  d2   inn  tail tail  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin_p_b  d1   inp  tail tail  sg13_hv_pmos  w=4u l=0.5u ng=1
+* ------------------------------------------------------------------------------
+* Stage 1, input pair on rhigh loads, 12 uA
+* ------------------------------------------------------------------------------
+* The loads are rhigh rather than rppd for their lower capacitance, so the
+* load nodes settle in well under a nanosecond. 6 uA in 50 kohm holds d1 and
+* d2 near 0.3 V, below the pair's drain limit with inn at the lowest tap.
+* The wells sit on the tail node, so the pair stays saturated with inn at
+* the top tap and vdd at 3.0 V.
+xtail1    tail1 pbias vdd vdd  sg13_hv_pmos  w=12u l=2u ng=1
+* Each side is 12 um in two halves of two fingers, drawn ABBA.
+xin_p_a   d1 inp tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
+xin_n_a   d2 inn tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
+xin_n_b   d2 inn tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
+xin_p_b   d1 inp tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
+xload1    d1 vss vss  rhigh  w=0.5u l=18.4u
+xload2    d2 vss vss  rhigh  w=0.5u l=18.4u
 
-* hysteresis load
-* The cross-coupled pair is 1.2 times the width of the diodes. Its positive
-* feedback outweighs the diodes and sets the hysteresis. Every device is split
-* in two halves, drawn D1 C1 C2 D2 D2 C2 C1 D1 about a common centroid.
-xdiode1_a  d1 d1 vss vss  sg13_hv_nmos  w=0.5u l=0.5u ng=1
-xcross1_a  d1 d2 vss vss  sg13_hv_nmos  w=0.6u l=0.5u ng=1
-xcross2_a  d2 d1 vss vss  sg13_hv_nmos  w=0.6u l=0.5u ng=1
-xdiode2_a  d2 d2 vss vss  sg13_hv_nmos  w=0.5u l=0.5u ng=1
-xdiode2_b  d2 d2 vss vss  sg13_hv_nmos  w=0.5u l=0.5u ng=1
-xcross2_b  d2 d1 vss vss  sg13_hv_nmos  w=0.6u l=0.5u ng=1
-xcross1_b  d1 d2 vss vss  sg13_hv_nmos  w=0.6u l=0.5u ng=1
-xdiode1_b  d1 d1 vss vss  sg13_hv_nmos  w=0.5u l=0.5u ng=1
+* ------------------------------------------------------------------------------
+* Hysteresis
+* ------------------------------------------------------------------------------
+* About 0.37 uA is steered into d1 while o1 is below m2 and into d2 once it
+* is above, which moves the switching point by Ih/gm of the pair, about
+* 4.5 mV each way. The steering pair reads o1 rather than out, so the loop
+* closes before the output stage and a crest that reaches o1's switching
+* point always finishes as a full pulse.
+* The 1 um length is deliberate: with 0.4 um the tail node hs is so light
+* that ngspice stops on a vanishing time step at the flip.
+xhyst     hs pbias vdd vdd  sg13_hv_pmos  w=0.5u l=3u ng=1
+xsteer1   d1 o1 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
+xsteer2   d2 m2 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 
-* second stage, 6 uA load
-* Sized to the diode's current density, so the stage adds no systematic offset.
-xgain    o1 d2 vss vss  sg13_hv_nmos  w=3.6u l=0.5u ng=1
-xsource  o1 pbias vdd vdd  sg13_hv_pmos  w=6u l=2u ng=3
+* ------------------------------------------------------------------------------
+* Stage 2, second pair on rhigh loads, 5 uA
+* ------------------------------------------------------------------------------
+xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=1
+xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xload3    f1 vss vss  rhigh  w=0.5u l=44u              ; 120 kohm, f1 and f2 near 0.3 V
+xload4    f2 vss vss  rhigh  w=0.5u l=44u
 
-* output inverter
-xinv_n   out o1 vss vss  sg13_hv_nmos  w=1u l=0.45u ng=1
-xinv_p   out o1 vdd vdd  sg13_hv_pmos  w=3u l=0.4u ng=1
+* ------------------------------------------------------------------------------
+* Stage 3, pair with a mirror load, 3 uA
+* ------------------------------------------------------------------------------
+xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=3u l=2u ng=1
+xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+
+* ------------------------------------------------------------------------------
+* Stage 4 and output inverter
+* ------------------------------------------------------------------------------
+* The 2 uA pull-up recharges o2 slowly after a crest, so cmp stays high for
+* at least about 6 ns, which the driver's one-shot needs.
+xgain     o2 o1 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xsource   o2 pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
+xinv_n    out o2 vss vss  sg13_hv_nmos  w=0.5u l=0.45u ng=1
+xinv_p    out o2 vdd vdd  sg13_hv_pmos  w=2u l=0.4u ng=1
 
 .ends comparator
