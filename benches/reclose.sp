@@ -36,7 +36,16 @@ rlatch     dom latch_drain  20
 * Driver and its inputs
 * ------------------------------------------------------------------------------
 
-xdriver    cmp mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
+xdriver    cmp isense mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
+
+* sense mirror node for the coarse trip
+* The header current stands in for the footer's, scaled by the footer ratio
+* into a copy of the converter's 8 um mirror diode, so the latch stand-in
+* reaches the coarse trip as it would in the guard.
+xsense_a   isense isense vdd vdd  sg13_hv_pmos  w=4u l=1u ng=1
+xsense_b   isense isense vdd vdd  sg13_hv_pmos  w=4u l=1u ng=1
+bsense     isense 0  i = max(i(vheader), 0) * 1m
+csense     isense 0  80f
 
 * comparator output, 200 ns pulse with 5 ns edges
 vcmp       cmp_raw 0  pulse(0 {vdd} {t_trip} 5n 5n 200n 1)
@@ -57,9 +66,11 @@ creclose   reclose 0  20f
 
 * power-up and soft start, settled at 10 mA, cut at t_trip, release
 .options num_threads=1
-.option method=gear reltol=1e-4
-.save v(cmp) v(gate) v(dom) v(trip) v(reclose) i(vheader) i(vload) v(vdd)
-.tran 1n 12u
+* With the coarse trip in the driver, step limits of 4 and 5 ns stopped runs
+* with 'timestep too small' at node vdd. 3 ns and KLU carry the bench.
+.option method=gear reltol=1e-4 klu
+.save v(cmp) v(gate) v(dom) v(trip) v(reclose) i(vheader) i(vload) v(vdd) v(xdriver.start) v(xdriver.coarse)
+.tran 1n 12u 0 3n
 
 * ------------------------------------------------------------------------------
 * Measures
@@ -69,12 +80,15 @@ creclose   reclose 0  20f
 .meas tran drop_mv    find par('(v(vdd) - v(dom))*1e3') at='t_latch - 50n'
 
 * cut, with the SCR stand-in across the domain
+* The one-shot starts on cmp or on the coarse trip, whichever comes first.
 .meas tran t_cmp      when v(cmp)='vdd/2' rise=1 from=1u
 .meas tran t_cmp_fall when v(cmp)='vdd/2' fall=1 from=1u
-.meas tran latch_a    find i(vheader) at='t_trip'
+.meas tran t_start    when v(xdriver.start)='vdd/2' rise=1 from='t_latch'
+.meas tran lead_ns    param='(t_cmp - t_start)*1e9'
+.meas tran latch_a    find i(vheader) at='t_start'
 .meas tran latch_ma   param='latch_a*1e3'
-.meas tran t_cut      when i(vheader)=1m fall=1 from='t_trip'
-.meas tran cut_ns     param='(t_cut - t_cmp)*1e9'
+.meas tran t_cut      when i(vheader)=1m fall=1 from='t_latch'
+.meas tran cut_ns     param='(t_cut - t_start)*1e9'
 
 * off-time, counted to the gate leaving vdd
 .meas tran t_release  when v(gate)='0.9*vdd' fall=1 from='t_trip+50n'
@@ -97,6 +111,7 @@ creclose   reclose 0  20f
 .meas tran peak_ma    param='peak_a*1e3'
 .meas tran settled_a  max i(vheader) from=11.6u to=12u
 .meas tran settled_ma param='settled_a*1e3'
+.meas tran coarse_release_v max v(xdriver.coarse) from='t_trip+300n' to=12u
 .meas tran t_final    when v(reclose)='vdd/2' fall=1 from='t_trip+300n'
 .meas tran final_us   param='(t_final - t_flag)*1e6'
 

@@ -20,7 +20,7 @@ xcmp     vsense vth cmp vdd vss  comparator
 * ------------------------------------------------------------------------------
 * Switch
 * ------------------------------------------------------------------------------
-xdriver  cmp mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core vss  driver
+xdriver  cmp isense mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core vss  driver
 xheader  vdd_dom gate replica vdd  header
 
 * ------------------------------------------------------------------------------
@@ -37,8 +37,11 @@ xshiftm  mask mask_h mask_hb vdd vdd_core vss  level_shifter reset=0
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
+* isense also runs out of the core to the driver's coarse trip, about 0.3 mm
+* of Metal2 at 0.15 fF/um between neighbours in the kit's Magic extraction
+* rules, so 50 fF of route on top of the converter's own 30 fF.
 cwire_sense    sense    vss  20f
-cwire_isense   isense   vss  30f
+cwire_isense   isense   vss  80f
 cwire_vsense   vsense   vss  20f
 cwire_vth      vth      vss  30f
 cwire_cmp      cmp      vss  20f

@@ -2,7 +2,7 @@
 * driver.sp    header gate driver, one-shot and soft release
 * ------------------------------------------------------------------------------
 
-.subckt driver cmp mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core vss
+.subckt driver cmp isense mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -27,23 +27,70 @@ xpcore     core_off replica vdd vdd      sg13_hv_pmos  w=10u l=0.4u   ; tenth of
 xncore     core_off vdd_core vss vss     sg13_hv_nmos  w=4u l=0.45u   ; wide, on at 1.08 V cold
 
 * ------------------------------------------------------------------------------
+* Coarse trip
+* ------------------------------------------------------------------------------
+
+* leg against sink
+* The leg shares the converter's mirror gate, so it carries three eighths of
+* the sense current, unfiltered, and nothing at zero load. The sink follows
+* the bias branch, which tracks vdd and the rppd corner, so the threshold runs
+* from about 54 mA at ss_cold to 86 mA at ff_hot around 69 mA at typical.
+xpcoarse   sum isense vdd vdd        sg13_hv_pmos  w=3u l=1u          ; 3/8 of the 8 um diode
+xncoarse   sum bias vss vss          sg13_hv_nmos  w=26u l=4u ng=13   ; 13 bias units, 26 uA
+
+* 150 fF on the node
+* At 30% above the threshold the node gains about 8 uA and needs about 25 ns
+* to reach the inverter, so even a 20 ns crest that high does not trip.
+xccoarse   sum vss                   cap_cmim      w=10u l=10u
+
+* logic level
+* Long devices keep the crowbar current low while the node crosses slowly.
+xpco1      coarse_b sum vdd vdd      sg13_hv_pmos  w=1u l=1u
+xnco1      coarse_b sum vss vss      sg13_hv_nmos  w=1u l=1u
+xpco2      coarse coarse_b vdd vdd   sg13_hv_pmos  w=2u l=0.4u
+xnco2      coarse coarse_b vss vss   sg13_hv_nmos  w=1u l=0.45u
+
+* event latch, set by coarse, cleared by the final latch with hold low
+* Set wins over clear, so a coarse trip with the final latch still set lifts
+* the mask at once. The clear waits for hold to fall as well, because coarse
+* drops within about 20 ns of the cut and the final latch must not clear the
+* event before the cut command has reset it. Either power-up state ends at
+* the first completed release.
+xpev1      event coarse_b vdd vdd        sg13_hv_pmos  w=2u l=0.4u
+xpev2      event event_b vdd vdd         sg13_hv_pmos  w=2u l=0.4u
+xnev1      event coarse_b event_n vss    sg13_hv_nmos  w=2u l=0.45u
+xnev2      event_n event_b vss vss       sg13_hv_nmos  w=2u l=0.45u
+xpev3      event_bp final_b vdd vdd      sg13_hv_pmos  w=4u l=0.4u
+xpev4      event_b hold event_bp vdd     sg13_hv_pmos  w=4u l=0.4u
+xpev5      event_b event vdd vdd         sg13_hv_pmos  w=2u l=0.4u
+xnev3      event_bn final_b vss vss      sg13_hv_nmos  w=1u l=0.45u
+xnev4      event_bn hold vss vss         sg13_hv_nmos  w=1u l=0.45u
+xnev5      event_b event event_bn vss    sg13_hv_nmos  w=2u l=0.45u
+
+* ------------------------------------------------------------------------------
 * One-shot
 * ------------------------------------------------------------------------------
 
 * timing network, 0.5 Mohm and 3 pF, 0.8 us to half supply at typical
-* Counted from cmp falling, so the off-time from cmp rising is about 1.0 us
-* in the guard. The reset switch empties 3 pF in about 20 ns.
+* Counted from the start falling, so the off-time from cmp rising is about
+* 1.0 us in the guard.
 xrtimer    vdd timer vss         rppd          w=0.5u l=990u
 xctimer    timer vss             cap_cmim      w=44.6u l=44.6u
-xntreset   timer cmp_buf vss vss sg13_hv_nmos  w=2u l=0.45u
 
-* cmp buffer for the reset switch
+* reset switch
+* It empties 3 pF within a 5 ns comparator pulse, so the shortest pulse still
+* starts a full off-time.
+xntreset   timer start vss vss   sg13_hv_nmos  w=10u l=0.45u ng=2
+
+* start, cmp or coarse, buffered for the reset switch
 * Logic gates use the minimum hv lengths with p twice n, and series devices
 * twice the width of a single one.
-xpcmp1     cmp_n cmp vdd vdd     sg13_hv_pmos  w=2u l=0.4u
-xncmp1     cmp_n cmp vss vss     sg13_hv_nmos  w=1u l=0.45u
-xpcmp2     cmp_buf cmp_n vdd vdd sg13_hv_pmos  w=4u l=0.4u
-xncmp2     cmp_buf cmp_n vss vss sg13_hv_nmos  w=2u l=0.45u
+xpstart1   start_p cmp vdd vdd         sg13_hv_pmos  w=4u l=0.4u
+xpstart2   start_b coarse start_p vdd  sg13_hv_pmos  w=4u l=0.4u
+xnstart1   start_b cmp vss vss         sg13_hv_nmos  w=1u l=0.45u
+xnstart2   start_b coarse vss vss      sg13_hv_nmos  w=1u l=0.45u
+xpstart3   start start_b vdd vdd       sg13_hv_pmos  w=4u l=0.4u
+xnstart3   start start_b vss vss       sg13_hv_nmos  w=2u l=0.45u
 
 * timer threshold
 * Long devices keep the crowbar current low while the slow ramp crosses.
@@ -54,10 +101,10 @@ xnrun1     run1 run0 vss vss     sg13_hv_nmos  w=1u l=0.45u
 xprun2     running run1 vdd vdd  sg13_hv_pmos  w=2u l=0.4u
 xnrun2     running run1 vss vss  sg13_hv_nmos  w=1u l=0.45u
 
-* hold, nor of cmp and running
-xphold1    hold_p cmp vdd vdd        sg13_hv_pmos  w=4u l=0.4u
+* hold, nor of start and running
+xphold1    hold_p start vdd vdd      sg13_hv_pmos  w=4u l=0.4u
 xphold2    hold_b running hold_p vdd sg13_hv_pmos  w=4u l=0.4u
-xnhold1    hold_b cmp vss vss        sg13_hv_nmos  w=1u l=0.45u
+xnhold1    hold_b start vss vss      sg13_hv_nmos  w=1u l=0.45u
 xnhold2    hold_b running vss vss    sg13_hv_nmos  w=1u l=0.45u
 xphold3    hold hold_b vdd vdd       sg13_hv_pmos  w=2u l=0.4u
 xnhold3    hold hold_b vss vss       sg13_hv_nmos  w=1u l=0.45u
@@ -66,16 +113,18 @@ xnhold3    hold hold_b vss vss       sg13_hv_nmos  w=1u l=0.45u
 * Mask qualification
 * ------------------------------------------------------------------------------
 
-* mask_q is set only for mask high, mask_b low and vdd_core present, so an
-* undefined shifter (both outputs equal) leaves the guard armed.
+* mask_q is set only for mask high, mask_b low, vdd_core present and no coarse
+* event, so an undefined shifter (both outputs equal) leaves the guard armed.
 xpmask1    mask_n mask vdd vdd        sg13_hv_pmos  w=2u l=0.4u
 xnmask1    mask_n mask vss vss        sg13_hv_nmos  w=1u l=0.45u
 xpmask2    mask_p1 mask_n vdd vdd     sg13_hv_pmos  w=4u l=0.4u
 xpmask3    mask_p2 mask_b mask_p1 vdd sg13_hv_pmos  w=4u l=0.4u
-xpmask4    mask_q core_off mask_p2 vdd sg13_hv_pmos w=4u l=0.4u
+xpmask4    mask_p3 core_off mask_p2 vdd sg13_hv_pmos w=4u l=0.4u
+xpmask6    mask_q event mask_p3 vdd   sg13_hv_pmos  w=4u l=0.4u
 xnmask2    mask_q mask_n vss vss      sg13_hv_nmos  w=1u l=0.45u
 xnmask3    mask_q mask_b vss vss      sg13_hv_nmos  w=1u l=0.45u
 xnmask4    mask_q core_off vss vss    sg13_hv_nmos  w=1u l=0.45u
+xnmask6    mask_q event vss vss       sg13_hv_nmos  w=1u l=0.45u
 xpmask5    mask_q_b mask_q vdd vdd    sg13_hv_pmos  w=2u l=0.4u
 xnmask5    mask_q_b mask_q vss vss    sg13_hv_nmos  w=1u l=0.45u
 
@@ -83,11 +132,11 @@ xnmask5    mask_q_b mask_q vss vss    sg13_hv_nmos  w=1u l=0.45u
 * Cut path
 * ------------------------------------------------------------------------------
 
-* up_b, oai of (cmp or running) and mask_q_b
-xpup1      up_p cmp vdd vdd          sg13_hv_pmos  w=4u l=0.4u
+* up_b, oai of (start or running) and mask_q_b
+xpup1      up_p start vdd vdd        sg13_hv_pmos  w=4u l=0.4u
 xpup2      up_b running up_p vdd     sg13_hv_pmos  w=4u l=0.4u
 xpup3      up_b mask_q_b vdd vdd     sg13_hv_pmos  w=2u l=0.4u
-xnup1      up_b cmp up_n vss         sg13_hv_nmos  w=2u l=0.45u
+xnup1      up_b start up_n vss       sg13_hv_nmos  w=2u l=0.45u
 xnup2      up_b running up_n vss     sg13_hv_nmos  w=2u l=0.45u
 xnup3      up_n mask_q_b vss vss     sg13_hv_nmos  w=2u l=0.45u
 
@@ -134,10 +183,11 @@ xpset2     set hold set_p vdd        sg13_hv_pmos  w=4u l=0.4u
 xnset1     set low_b vss vss         sg13_hv_nmos  w=1u l=0.45u
 xnset2     set hold vss vss          sg13_hv_nmos  w=1u l=0.45u
 
-* final latch, reset by hold
-xpfin1     final_p hold vdd vdd      sg13_hv_pmos  w=4u l=0.4u
+* final latch, reset by the cut command
+* A trip held off by mask leaves it set, so armed falls only with a real cut.
+xpfin1     final_p up vdd vdd        sg13_hv_pmos  w=4u l=0.4u
 xpfin2     final final_b final_p vdd sg13_hv_pmos  w=4u l=0.4u
-xnfin1     final hold vss vss        sg13_hv_nmos  w=1u l=0.45u
+xnfin1     final up vss vss          sg13_hv_nmos  w=1u l=0.45u
 xnfin2     final final_b vss vss     sg13_hv_nmos  w=1u l=0.45u
 xpfin3     final_bp set vdd vdd      sg13_hv_pmos  w=4u l=0.4u
 xpfin4     final_b final final_bp vdd sg13_hv_pmos w=4u l=0.4u
@@ -185,7 +235,7 @@ xntrip2    trip trip_b vss vss            sg13_hv_nmos  w=1u l=0.45u
 
 * armed flag on vdd_core
 * High once the final latch is set, that is with the header fully on or
-* masked on. It reads 0 without vdd, and falls during every off-time.
+* masked on. It reads 0 without vdd, and falls with every real cut.
 xparmed1   armed_b final vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
 xnarmed1   armed_b final vss vss            sg13_hv_nmos  w=1u l=0.45u
 xparmed2   armed armed_b vdd_core vdd_core  sg13_hv_pmos  w=4u l=0.4u
@@ -196,23 +246,30 @@ xnarmed2   armed armed_b vss vss            sg13_hv_nmos  w=1u l=0.45u
 * ------------------------------------------------------------------------------
 
 * The gate line runs out to the header array, so it gets the largest share.
-cw_gate    gate vss       100f
-cw_bias    bias vss       10f
-cw_level   level vss      10f
-cw_timer   timer vss      10f
-cw_running running vss    10f
-cw_hold    hold vss       10f
-cw_hold_b  hold_b vss     10f
-cw_mask_q  mask_q vss     10f
-cw_up      up vss         10f
-cw_upgate  up_gate vss    30f
-cw_dngate  dn_gate vss    20f
-cw_soft    soft vss       10f
-cw_final   final vss      10f
-cw_final_b final_b vss    10f
-cw_low     low vss        5f
-cw_core    core_off vss   5f
-cw_trip_b  trip_b vss     5f
-cw_armed_b armed_b vss    5f
+cw_gate     gate vss       100f
+cw_bias     bias vss       10f
+cw_level    level vss      10f
+cw_timer    timer vss      10f
+cw_running  running vss    10f
+cw_hold     hold vss       10f
+cw_hold_b   hold_b vss     10f
+cw_mask_q   mask_q vss     10f
+cw_up       up vss         10f
+cw_upgate   up_gate vss    30f
+cw_dngate   dn_gate vss    20f
+cw_soft     soft vss       10f
+cw_final    final vss      10f
+cw_final_b  final_b vss    10f
+cw_low      low vss        5f
+cw_core     core_off vss   5f
+cw_trip_b   trip_b vss     5f
+cw_armed_b  armed_b vss    5f
+cw_sum      sum vss        5f
+cw_coarse_b coarse_b vss   5f
+cw_coarse   coarse vss     10f
+cw_event    event vss      10f
+cw_event_b  event_b vss    5f
+cw_start_b  start_b vss    5f
+cw_start    start vss      10f
 
 .ends driver

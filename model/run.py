@@ -158,9 +158,12 @@ def block_parameters(folder, pool):
         "switch": pool.submit(simulate, folder, "switch", {}, [
             "header_drop", "footer_drop", "header_current", "cut_ns", "off_us", "vdd_on",
             "ramp_v_per_us", "dead_ns", "final_ns"]),
+        "coarse": pool.submit(simulate, folder, "coarse",
+                              {"istep": scr["latched_current"]}, ["coarse_ma", "coarse_ns"]),
     }
     sense = {key: values[-1] for key, values in second["sense"].result().items()}
     switch = {key: values[-1] for key, values in second["switch"].result().items()}
+    coarse = {key: values[-1] for key, values in second["coarse"].result().items()}
     for key in ("slope_rise_v_per_us", "slope_fall_v_per_us"):
         if sense[key] <= 0:
             raise RunFailed(f"sense deck gave a slope of {sense[key]} V/us")
@@ -218,6 +221,8 @@ def block_parameters(folder, pool):
         "DEAD_NS": switch["dead_ns"],
         "RAMP_V_PER_US": switch["ramp_v_per_us"],
         "FINAL_NS": switch["final_ns"],
+        "COARSE_MA": coarse["coarse_ma"],
+        "COARSE_NS": coarse["coarse_ns"],
         "SCR_REGEN_NS": scr["regen_ns"],
         "SCR_HOLD_V": scr["hold_voltage"],
         "SCR_HOLD_MA": scr["hold_current"] * 1e3,
@@ -319,6 +324,8 @@ def main():
         "dead_ns": parameters["DEAD_NS"],
         "ramp_v_per_us": parameters["RAMP_V_PER_US"],
         "final_ns": parameters["FINAL_NS"],
+        "coarse_ma": parameters["COARSE_MA"],
+        "coarse_ns": parameters["COARSE_NS"],
         "vdd_on_v": parameters["VDD_ON_V"],
         "header_ohm": parameters["R_HEADER_OHM"],
         "footer_ohm": parameters["R_FOOTER_OHM"],

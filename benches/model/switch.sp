@@ -46,7 +46,9 @@ ccmp     cmp 0  20f
 vmask    mask 0  0
 xshiftm  mask mask_h mask_hb vdd vdd_core 0  level_shifter reset=0
 
-xdriver  cmp mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
+* The coarse trip's leg is held off, so the cut follows cmp alone. The coarse
+* deck takes the coarse trip's own figures.
+xdriver  cmp vdd mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
 
 * next stages, the converter's shunt gate and the logic inputs
 creclose reclose 0  20f
