@@ -15,11 +15,11 @@ coarse trip testbench: threshold, cut time and masked workload
 * at tstep, then a load ramp from tramp at 10 mA/us to 45 mA, 2 mA/us to
 * 95 mA and 5 mA/us to 130 mA. The bench drops the ramp back to 10 mA once the
 * first cut has been seen, so the guard does not hiccup on it. Second run
-* (quiet = 1) at code 0 with 100 cycles of the boot workload on the 10 mA
-* load.
+* (quiet = 1) at code 0 from tmask with 100 cycles of the boot workload on
+* the 10 mA load.
 .param quiet  = 0
 .param tmask  = 6u
-.param tmax   = 3n
+.param tmax   = 2.5n
 .param code   = {31 * (1 - quiet)}
 .param tstep  = 8u
 .param tramp  = 13u
@@ -34,9 +34,15 @@ coarse trip testbench: threshold, cut time and masked workload
 * ------------------------------------------------------------------------------
 xsupply  vdd       bench_supply
 xcore    vdd_core vref  bench_core
-xcodes   code4 code3 code2 code1 code0 mask_codes vdd_core  bench_codes
-+ b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+xcodes   code4_codes code3 code2 code1 code0 mask_codes vdd_core  bench_codes
++ b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 + b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+
+* code4, held at the reset code 16 until mask rises in the second run
+* At code 0 the power-up release alone trips the comparator, so the guard
+* would never arm.
+bcode4   code4_src 0  v = v(vdd_core) * ({floor(code/16)} + {quiet} * (1 - v(mask_on)))
+rcode4   code4_src code4  1k
 
 * mask through 1 kohm like the logic's own
 vmask    mask_on 0  pwl(0 0  {tmask} 0  {tmask+10n} 1)
@@ -72,9 +78,10 @@ xwork    vdd_dom vss_dom enable  bench_workload start={twork} cycles=100
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* With the coarse trip in the driver, step limits of 4 and 5 ns stopped runs
-* with 'timestep too small' at node vdd, at the cut, the end of the one-shot
-* or the release. 3 ns and KLU carry the bench.
+* With the coarse trip in the driver, step limits of 3 to 5 ns stopped runs
+* with 'timestep too small' at node vdd, at the power-up hold, the cut, the
+* end of the one-shot or the release. 2.5 ns and KLU carry the bench at the
+* four corners.
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5 klu
 .csparam tmask = {tmask}
 .csparam tmax = {tmax}
@@ -148,7 +155,8 @@ let window = (time[1,n-1] gt twork) * (time[1,n-1] lt tstop2)
 let cuts = mean(cut * window) * (n-1)
 let trips = mean(rising * window) * (n-1)
 if (armed_mask > 0.6) & (tstop2 - time[n-1] < 1n)
-  echo "coarse bench: the trip flag rose $&trips times under the workload"
+  meas tran armed_least min v(armed) from=$&twork to=$&tstop2
+  echo "coarse bench: the trip flag rose $&trips times under the workload, armed stayed above $&armed_least V"
   echo "quiet_cuts = $&cuts"
 else
   echo "coarse bench: the workload run did not reach its end armed, so quiet_cuts is not reported"

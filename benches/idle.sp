@@ -20,15 +20,17 @@ ctrip    trip 0  20f
 * ------------------------------------------------------------------------------
 * The current is taken from a settled transient, because a failed operating
 * point would silently turn into a transient one.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(trip) i(v.xsupply.vsource) i(v.xcore.vcore) i(v.xcore.vrefsrc)
 
 .control
 set num_threads=1
 * The step limit carries the run through the final gate pull-down at zero
 * load, where the default step control stopped with 'timestep too small'.
-* 20 ns was enough on the schematic but not on the drawn header.
-tran 10n 14u 0 10n
+* 20 ns was enough on the schematic but not on the drawn header. With the
+* coarse trip in the driver, 10 ns stopped at node vdd at the end of the
+* power-up hold, and KLU with 2.5 ns carries it.
+tran 10n 14u 0 2.5n
 meas tran ivdd  avg i(v.xsupply.vsource) from=12u to=14u
 meas tran icore avg i(v.xcore.vcore)     from=12u to=14u
 meas tran iref  avg i(v.xcore.vrefsrc)   from=12u to=14u

@@ -85,7 +85,7 @@ creclose   reclose 0  20f
 .meas tran t_cmp_fall when v(cmp)='vdd/2' fall=1 from=1u
 .meas tran t_start    when v(xdriver.start)='vdd/2' rise=1 from='t_latch'
 .meas tran lead_ns    param='(t_cmp - t_start)*1e9'
-.meas tran latch_a    find i(vheader) at='t_start'
+.meas tran latch_a    find i(vheader) when v(xdriver.start)='vdd/2' rise=1 from='t_latch'
 .meas tran latch_ma   param='latch_a*1e3'
 .meas tran t_cut      when i(vheader)=1m fall=1 from='t_latch'
 .meas tran cut_ns     param='(t_cut - t_start)*1e9'

@@ -33,8 +33,8 @@ xncore     core_off vdd_core vss vss     sg13_hv_nmos  w=4u l=0.45u   ; wide, on
 * leg against sink
 * The leg shares the converter's mirror gate, so it carries three eighths of
 * the sense current, unfiltered, and nothing at zero load. The sink follows
-* the bias branch, which tracks vdd and the rppd corner, so the threshold runs
-* from about 54 mA at ss_cold to 86 mA at ff_hot around 69 mA at typical.
+* the bias branch, which tracks vdd and the rppd corner, so the threshold is
+* lowest at ss_cold (about 54 mA) and highest at ff_hot, around 68 mA at tt.
 xpcoarse   sum isense vdd vdd        sg13_hv_pmos  w=3u l=1u          ; 3/8 of the 8 um diode
 xncoarse   sum bias vss vss          sg13_hv_nmos  w=26u l=4u ng=13   ; 13 bias units, 26 uA
 
