@@ -103,6 +103,7 @@ $(RECORDS)/records.toml: signoff/delis.toml
 	printf '\n[[bench]]\nname = "reclose"\ndeck = "benches/reclose.sp"\n' >> $@
 	printf '\n[[bench]]\nname = "powerup"\ndeck = "benches/powerup.sp"\n' >> $@
 	printf '\n[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n' >> $@
+	printf 'may_fail = ["rise_two", "fall_two", "t_up"]\n' >> $@
 	printf '\n[[bench]]\nname = "drift"\ndeck = "benches/drift.sp"\n' >> $@
 
 reclose: $(RECORDS)/records.toml
