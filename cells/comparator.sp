@@ -11,7 +11,7 @@
 * 2 uA reference; every current source below mirrors the 2 um PMOS unit
 xrbias    pbias vss vss  rppd  w=0.5u l=2200u
 xbias     pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
-xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=1   ; holds pbias while the tails swing
+xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=2   ; holds pbias while the tails swing
 
 * ------------------------------------------------------------------------------
 * Stage 1, input pair on rhigh loads, 12 uA
@@ -21,7 +21,7 @@ xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=1   ; holds pbias while 
 * d2 near 0.3 V, below the pair's drain limit with inn at the lowest tap.
 * The wells sit on the tail node, so the pair stays saturated with inn at
 * the top tap and vdd at 3.0 V.
-xtail1    tail1 pbias vdd vdd  sg13_hv_pmos  w=12u l=2u ng=1
+xtail1    tail1 pbias vdd vdd  sg13_hv_pmos  w=12u l=2u ng=4
 * Each side is 12 um in two halves of two fingers, drawn ABBA.
 xin_p_a   d1 inp tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
 xin_n_a   d2 inn tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
@@ -47,7 +47,7 @@ xsteer2   d2 m2 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 * ------------------------------------------------------------------------------
 * Stage 2, second pair on rhigh loads, 5 uA
 * ------------------------------------------------------------------------------
-xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=1
+xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=2
 xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
 xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
 xload3    f1 vss vss  rhigh  w=0.5u l=44u              ; 120 kohm, f1 and f2 near 0.3 V
