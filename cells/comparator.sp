@@ -36,8 +36,7 @@ xload2    d2 vss vss  rhigh  w=0.5u l=18.4u
 * About 0.37 uA is steered into d1 while o1 is below m2 and into d2 once it
 * is above, which moves the switching point by Ih/gm of the pair, about
 * 4.5 mV each way. The steering pair reads o1 rather than out, so the loop
-* closes before the output stage and a crest that reaches o1's switching
-* point always finishes as a full pulse.
+* closes before the output stage. Steered from out, it left runt pulses.
 * The 1 um length is deliberate: with 0.4 um the tail node hs is so light
 * that ngspice stops on a vanishing time step at the flip.
 xhyst     hs pbias vdd vdd  sg13_hv_pmos  w=0.5u l=3u ng=1
@@ -65,8 +64,8 @@ xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
 * ------------------------------------------------------------------------------
 * Stage 4 and output inverter
 * ------------------------------------------------------------------------------
-* The 2 uA pull-up recharges o2 slowly after a crest, so cmp stays high for
-* at least about 6 ns, which the driver's one-shot needs.
+* The 2 uA pull-up recharges o2 slowly after a crest, which stretches the
+* cmp pulse that the driver's one-shot must catch.
 xgain     o2 o1 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
 xsource   o2 pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
 xinv_n    out o2 vss vss  sg13_hv_nmos  w=0.5u l=0.45u ng=1
