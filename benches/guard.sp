@@ -58,7 +58,7 @@ xwell    nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 klu
 .csparam tcal_start = {tcal_start}
 .csparam twork_on = {twork_on}
 .csparam twork_off = {twork_off}

@@ -63,11 +63,11 @@ xwell    nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The 10 ns step limit lets the quiet steps run fast. The logic's outputs are
+* The latch needs the guard bench's 2 ns step limit. The logic's outputs are
 * delayed past it, because d_cosim cannot take back a step that an output
 * change cuts short.
 .param cal_delay = 12n
-.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11 klu
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 klu
 .csparam tcal_start = {tcal_start}
 .csparam tlatch = {tlatch}
 .csparam tcal_check = {tcal_check}
@@ -82,7 +82,7 @@ xwell    nwell drive  bench_well_trigger
 
 .control
 set num_threads=1
-tran 2n $&tstop 0 10n
+tran 2n $&tstop
 
 * cut of the latch, through the mask
 let missing = -1e30

@@ -63,10 +63,12 @@ The blocks are listed in the table below.
    * - ladder
      - 32 rppd taps from ``vref`` with a five-level decoder, 27.7 mV a step
    * - comparator
-     - two-stage, PMOS input pair, hysteresis in the first-stage load
+     - PMOS input pair on rhigh loads, two more pairs and a gain stage,
+       hysteresis from a current steered by the third stage
    * - driver
      - gate pull-up, RC one-shot of about 1 us, three-step soft release,
-       mask qualification, trip and armed flags on ``vdd_core``
+       mask qualification, coarse trip on the unfiltered sense current that
+       mask cannot hold off, trip and armed flags on ``vdd_core``
    * - header
      - 18 units of 100 um sg13_hv_pmos and one diode-connected replica unit
    * - level_shifter
@@ -457,11 +459,21 @@ boot workload (10 mA DC and 40 mA pulses of 20 ns every 100 ns).
 Each trial sets the code and waits at least 16 clock cycles, and then until
 the synchronised trip has been low for four cycles. A wait that reaches 30
 cycles counts as a trip. The trial then watches ten cycles, that is ten
-workload pulses, and a trial that sees a trip keeps its bit. The result is
-the lowest code that did not trip plus two, at most 31. A final trial at the
-result must stay clean before mask returns to 0 and done rises. Mask falls
-only while the one-shot is idle, so unmasking never moves the header. The
-calibration takes at most 22 us from armed.
+workload pulses, and a trial that sees a trip keeps its bit. After the five
+bits a check trial repeats the highest code that tripped, and it must trip
+again. The result is that code plus three (the lowest clean code plus two),
+at most 31. A final trial at the result must stay clean before mask returns
+to 0 and done rises. Mask falls only while the one-shot is idle, so
+unmasking never moves the header. The calibration takes at most 24 us from
+armed.
+
+A single spurious trip can only add a kept bit, and the code kept then no
+longer trips, so a clean check trial, or a final trial that trips, starts
+the search again from the top bit. A latch during the search is cut by the
+driver's coarse trip, which mask cannot hold off, and a real cut takes
+``armed`` low. The controller then abandons the search, sets code 31 and
+waits up to 10 us for ``armed`` and a quiet trip flag before it searches
+again. At most two searches are repeated. Each costs about 20 us.
 
 The exits are listed below.
 
@@ -485,10 +497,14 @@ The exits are listed below.
      - 31
      - 1
      - the workload is above every threshold
-   * - final trial trips
+   * - third search would be needed
      - 31
      - 1
-     - the workload grew during the search
+     - spurious trips or latches in every search, or a workload that grew
+   * - guard not armed again after a latch
+     - 31
+     - 1
+     - the latch persisted through 10 us of retries
 
 6 Timing
 ========

@@ -62,6 +62,48 @@ At 4 uA in the first stage, with 1 um devices, the delay at 10 mV overdrive
 beyond the trip point was 74 ns at ss_cold and 128 ns at ss_hot. The tail and
 second stage now run at 6 uA with 0.5 um devices, which gives 20 to 32 ns.
 
+2.5 Crest missed by the cross-coupled load
+------------------------------------------
+The calibration must resolve the boot workload's filtered 20 ns crest, which
+reaches the comparator as a pulse of about 30 ns. With the cross-coupled
+load, even at a higher current, the off-side node sits near 0 V and a small
+overdrive must slew it about 0.6 V with a fraction of a microampere. On a
+crest stimulus (rise in 30 ns, 50 ns decay) the crest had to pass the tap by
+32 to 40 mV before the output moved. The comparator now has resistor-loaded
+preamplifiers with a small swing, and its hysteresis comes from a steered
+current.
+
+2.6 Diode loads left the pair in triode
+---------------------------------------
+NMOS diode loads with a high overdrive, tried for gain, held the first
+stage's drains near 1.2 V, so with the tap at 0.5 V the input pair had about
+20 mV across it. The loads are now resistors that hold the drains near 0.3 V.
+
+2.7 Load capacitance of rppd
+----------------------------
+rppd loads of 75 kohm carried about 14 fF each and made the first stage lag
+by about 2 ns. rhigh loads of the same value carry about 2.6 fF.
+
+2.8 Where the hysteresis is steered from
+----------------------------------------
+Steering the hysteresis current from the last stage closed the loop through
+the inverter and gave runt pulses (0.4 ns, 1.8 V at ff_hot). Steering from
+the second stage's outputs left a loop gain below one, and the hysteresis
+fell to 0.1 mV. Steering from o1 against f1 moved the switching points apart
+unevenly (offset -2.6 mV, hysteresis 6.3 mV at ss_hot). The steering pair now
+reads o1 against m2, the two sides of the mirror-loaded third stage.
+
+2.9 Steering devices at the minimum length
+------------------------------------------
+With 0.4 um steering devices the steering tail node was so light that
+ngspice stopped with 'timestep too small' at the flip. They are 1 um long.
+
+2.10 Time-dependent source in the comparator bench
+--------------------------------------------------
+A behavioural source that switched the stimulus on time stopped the bench
+with 'timestep too small'. The bench now stacks PWL and EXP sources and
+selects the measurement with ``alterparam``.
+
 3 Driver and header
 ===================
 
@@ -84,6 +126,40 @@ at ss and 6.3 V/us at ff_hot.
 The first reclose bench loaded the domain with 30 ohm through a 200 um NMOS
 to stand in for a latched SCR. That drew only about 75 mA. It is now 20 ohm
 through 400 um, which draws 100 to 135 mA before the cut.
+
+3.4 Event latch cleared in a race
+---------------------------------
+The coarse event latch was first cleared by the final latch alone. The
+coarse output falls within about 20 ns of the cut, about when the cut command
+resets the final latch, so the clear raced the set. The clear now needs hold
+low as well.
+
+3.5 Event latch set at power-up
+-------------------------------
+At ff_hot the event latch came up set in a coarse bench that held mask high
+from the start at code 0. The guard then ran unmasked, the release's inrush
+tripped code 0 and the release never ended. The bench now raises mask at
+6 us, after the power-up release, as the logic does, and the quiet run holds
+code 16 until then. A latch that powers up set is cleared by the first
+completed release.
+
+3.6 Reset switch too small for short pulses
+-------------------------------------------
+With the faster comparator a crest can give a cmp pulse of 5 ns. The 2 um
+reset switch then left the timer at 1.29 V, and the off-time ran short. The
+switch is 10 um in two fingers and empties the timer to within 8 mV in 5 ns
+at tt and ss_cold.
+
+3.7 Benches through the coarse section
+--------------------------------------
+With the coarse section in the driver, the coarse, idle and reclose benches
+stopped with 'timestep too small' at node vdd at power-up, the cut, the end
+of the one-shot or the release. Removing the section let them run, and an
+ideal vdd source did too. A 10 pF decoupling capacitor, looser tolerances and
+KLU alone did not. The cause is not found. KLU with a 2.5 ns step limit (coarse
+and idle) or 3 ns (reclose and the model's coarse deck) carries them. The
+coarse bench's loads also pass through 0 V smoothly, because the shared
+loads' fold-back stopped it once a cut emptied the domain.
 
 4 Bench SCR
 ===========
