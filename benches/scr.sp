@@ -1,29 +1,28 @@
 * scr.sp    bench SCR latched with the header held closed
 
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/codes.sp
 .include $ROOT/benches/include/scr.sp
-.include $ROOT/cells/delis.sp
 
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-* Mask is 1, so the header stays closed through the latch. After the latched
-* current is taken, the supply falls slowly until the SCR lets go, and the
-* lowest SCR voltage before that is its holding voltage.
+* The header's gate is tied to 0 V, so the header stays closed through the
+* latch. Mask cannot do that any more, because the guard's coarse trip cuts a
+* latch under mask as well. The footer's sense fingers return to its drain,
+* where the OTA holds them in the guard. After the latched current is taken,
+* the supply falls slowly until the SCR lets go, and the lowest SCR voltage
+* before that is its holding voltage.
 .param tlatch = 6u
 .param tfall  = 9u
 .param tstop  = 49u
 
 vsource  raw 0  pwl(0 0  2u {vdd}  {tfall} {vdd}  {tstop} 0.5)
 rsource  raw vdd  1
-xcore    vdd_core vref  bench_core
-xcodes   code4 code3 code2 code1 code0 mask vdd_core  bench_codes bmask=1
 
-xdut     vdd 0 vdd_dom vss_dom vref vdd_core code4 code3 code2 code1 code0 mask trip armed  delis
+xheader  vdd_dom 0 replica vdd  header
+xfooter  vss_dom vss_dom vdd 0  footer
 xdomain  vdd_dom vss_dom  bench_domain
 xload    vdd_dom vss_dom  bench_load iload=10m
-ctrip    trip 0  20f
 
 * SCR and its n-well trigger, 35 ns
 vscr     vdd_dom scr_anode  0

@@ -468,3 +468,22 @@ stopped at the slow corner. The flow now passes the script's own CTS
 arguments with ``-dont_use_dummy_load`` added, and ``bash flow/run.sh``
 routed the logic with no violation, 0.33 ns of slack at the slow corner and
 0.11 ns at the fast one.
+
+9.6 Power-up stops with the coarse trip
+---------------------------------------
+With the coarse trip in the driver, three of the 20 trip seeds at tt stopped
+with 'timestep too small' during the supply ramp (0.51, 1.74 and 1.74 us),
+and the load bench at ff_hot at 1.46 us at node vdd (``signoff run`` of the
+integration clone). One stop fell on a clock edge of the logic at 0.85 V of
+supply. The cause was not isolated. A 2.5 ns step limit carried the load
+bench, and a source in the bench supply that only sets a breakpoint every
+5 ns during the ramp carried all four runs past the ramp, so the benches
+keep their 10 ns step limit after it.
+
+9.7 SCR bench held closed by mask
+---------------------------------
+The scr bench held the header closed with mask while it took the bench
+SCR's latched current. The coarse trip now cuts a latch under mask, so at
+tt the bench cut its own latch and stopped in the SCR's pnp. The bench now
+ties the header's gate to 0 V and returns the footer's sense fingers to its
+drain, without the rest of the guard.

@@ -33,7 +33,7 @@ it in this project.
      - Three-step release in the driver: a fast pull to a replica level set
        by one header unit, a 10 uA ramp into a 1.8 pF cmim Miller capacitor,
        and a strong pull-down once the gate leaves the Miller plateau.
-     - reclose bench at tt, ss_cold, ss_hot and ff_hot (section 3); recovery
+     - reclose bench at tt, ss_cold, ss_hot and ff_hot (section 4); recovery
        and function rows of the guard bench at every corner
    * - R2
      - With no workload no trial trips, the search ends at code 0 and the
@@ -53,7 +53,7 @@ it in this project.
      - Each level shifter has ratioed keepers that set the reset pattern
        (code 16, mask 0) during the vdd ramp, and the driver qualifies mask
        with a vdd_core-present detector.
-     - powerup bench at ss_cold and ff_hot (section 3)
+     - powerup bench at ss_cold and ff_hot (section 4)
    * - R4
      - A fixed 20-cycle wait can read a stale trip from the previous trial,
        which in the final trial sends the result to code 31.
@@ -168,7 +168,80 @@ The table gives each finding, the fix taken here and what covers it.
      - Icarus testbench case; own row core_first_trip with vdd_core and
        reset 3 and 7 us ahead of vdd at every corner
 
-3 Recorded runs
+3 Review of the drawn core, the model and the flow
+==================================================
+
+The third review read the drawn core, the model and the flow at commit
+039058a, with its benches rerun. The table gives its findings, the fix taken
+here and what covers each. G4 and G5 are left for the drawing of the whole
+guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The threshold rows read the load at the first rise of the trip flag
+       on a 4 mA/us ramp, which reads about 0.5 mA above the static trip,
+       and the guard hiccupped through the ramp. Seed 2 at tt was never
+       measured, and the ss_hot seeds were not in sign-off.
+     - serious
+     - The trip, core-first and search-latch benches hold the header on
+       with a bench-forced mask while the trip flag runs, locate the trip
+       with a fast ramp, step back 6 mA and climb in DC steps of 0.25 mA
+       held 0.4 us each (design notes 9.1, 9.2). The figure is the load at
+       the first step that raises the flag, less half a step.
+     - threshold, threshold_mismatch and threshold_uncalibrated rows; own
+       row threshold_mismatch_ss_hot (20 seeds at ss_hot); measure tests of
+       ``tests/measure``
+   * - G2
+     - The comparator needed 44 to 68 ns at 12 mV overdrive, so the
+       calibration kept a code about two codes below the workload's crest,
+       and the two added codes put the tap at the crest (crest margin down
+       to -5.6 mV).
+     - serious
+     - A four-stage comparator with resistor-loaded preamplifiers and a
+       steered hysteresis current, redrawn compactly (design notes 2.5 to
+       2.10), so a filtered 20 ns crest a little past the tap is resolved.
+       The check trial repeats the kept code before the margin is added.
+     - own rows crest_margin (every corner) and
+       crest_margin_mismatch_ss_hot (20 seeds); comparator bench
+       (crest_excess_mv); ``make mismatch`` and ``make drift``
+   * - G3
+     - A latch that began while mask was high was not cut, and the search
+       ended at code 31 with fail set. A single glitch in one watch window
+       could leave a code up to 16 too high with fail clear.
+     - serious
+     - A coarse trip in the driver on the unfiltered sense current, about
+       68 mA at tt, that mask cannot hold off. A real cut takes armed low,
+       and the controller abandons the search, waits for the guard and
+       searches again. A check trial and a final trial catch a spurious
+       trip, and a clean check or a tripping final trial starts the search
+       again, at most twice.
+     - own rows search_latch_stop and search_latch_trip (n-well trigger
+       8 us into the search, every corner); own rows coarse_trip,
+       coarse_cut and coarse_quiet; latch and glitch cases of the logic
+       bench around the model; spurious-trip cases of the Icarus
+       testbench; planted faults wide_coarse_leg and restart_keeps_bits
+   * - G4
+     - The footer's Metal3 straps are in no simulated view, an error of
+       order 10 % in the sense ratio.
+     - moderate
+     - Left for the drawing of the whole guard.
+     - signoff/pending
+   * - G5
+     - The ladder, driver and level shifters are schematic, so every guard
+       row is judged on the schematic with estimated wires.
+     - note
+     - Left for the drawing of the whole guard.
+     - signoff labels of the guard rows
+
+4 Recorded runs
 ===============
 
 The reclose and powerup benches have no rows. ``make reclose`` and

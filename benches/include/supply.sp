@@ -4,10 +4,13 @@
 
 * interface supply, 1 ohm source resistance
 * The ramp is long against the header gate's time constant, so the guard sees a
-* board-like power-up and not a step.
+* board-like power-up and not a step. The pacing source drives nothing. Its
+* edges put a breakpoint every 5 ns into the ramp, because with a 10 ns step
+* limit the latches' power-up stopped some runs with 'timestep too small'.
 .subckt bench_supply vdd tramp=2u
 vsource  raw 0  pwl(0 0 {tramp} {vdd})
 rsource  raw vdd  1
+vpace    pace 0  pulse(0 1 0 5n 5n 5n 20n {tramp/20n+5})
 .ends bench_supply
 
 * domain decoupling, 1 nF
