@@ -541,13 +541,18 @@ class Row:
         """Baseline to the bottom of the lowest track pad."""
         return self.SD_FIRST + PITCH * (len(order or self.nets(("left", "right"))) - 1) + PAD / 2
 
-    def draw(self, y, order=None):
-        """Draw with the baseline at y and the source and drain tracks in order, top first."""
+    def draw(self, y, order=None, gate_order=None):
+        """Draw with the baseline at y and the source and drain tracks in order, top first.
+
+        The gate tracks go in gate_order, nearest first. An empty name in
+        either order leaves a track free.
+        """
         drawing = self.drawing
         order = order or self.nets(("left", "right"))
         tallest = y + max(device["w"] for device in self.devices)
         track_y = {net: y - self.SD_FIRST - PITCH * index for index, net in enumerate(order)}
-        gate_y = {net: tallest + self.GATE_FIRST + PITCH * index for index, net in enumerate(self.nets(("gate",)))}
+        gate_y = {net: tallest + self.GATE_FIRST + PITCH * index
+                  for index, net in enumerate(gate_order or self.nets(("gate",)))}
         reach = []
         self.activ = []
 
@@ -805,16 +810,18 @@ def load_resistor(drawing, x, y, length):
 
 
 def load_pair(drawing, x, floor, length):
-    """Two rhigh loads 1 um apart under one cover; returns their bottom and top pads.
+    """Two rhigh loads 2.5 um apart, each under its own cover; returns their bottom and top pads.
 
-    One cover of implants and blocks spans both, because the gap between
-    them breaks their space rules.
+    The loads swing in opposite directions, so they are kept apart to hold
+    down the coupling between them.
     """
-    pads = [load_resistor(drawing, x + offset, floor, length) for offset in (0.0, 1.0)]
-    for layer in ("psd", "nsd"):
-        drawing.box(layer, x - 0.18, floor - 0.61, x + 1.68, floor + length + 0.61)
-    drawing.box("extblock", x - 0.2, floor - 0.61, x + 1.7, floor + length + 0.61)
-    drawing.box("salblock", x - 0.2, floor, x + 1.7, floor + length)
+    pads = []
+    for left in (x, x + LOAD_PITCH):
+        pads.append(load_resistor(drawing, left, floor, length))
+        for layer in ("psd", "nsd"):
+            drawing.box(layer, left - 0.18, floor - 0.61, left + 0.68, floor + length + 0.61)
+        drawing.box("extblock", left - 0.2, floor - 0.61, left + 0.7, floor + length + 0.61)
+        drawing.box("salblock", left - 0.2, floor, left + 0.7, floor + length)
     return pads
 
 
@@ -826,11 +833,15 @@ def row_activ(devices):
     return row.activ
 
 
+LOAD_PITCH = 2.5    # rhigh loads of one stage
+RISER_GAP  = 1.20   # riser to a riser of another net
+
+
 class Risers:
     """Metal2 spans of internal nets and the Metal3 risers that join them.
 
     A riser goes where both spans already reach, or where the least Metal2
-    must be added, and keeps a pitch from the risers of other nets. Its via
+    must be added, and keeps 1.2 um from the risers of other nets. Its via
     pads either stack on a pad of the span or keep a pitch from it, because
     a narrower gap leaves a Metal2 notch.
     """
@@ -851,7 +862,7 @@ class Risers:
             if any(1e-6 < abs(x - pad) < PITCH - 1e-6 for pad in self.pads.get((net, y), [])):
                 return False
         for other, found, bottom, top in self.placed:
-            if other != net and abs(x - found) < PITCH - 1e-6 and low < top + PITCH and bottom < high + PITCH:
+            if other != net and abs(x - found) < RISER_GAP - 1e-6 and low < top + PITCH and bottom < high + PITCH:
                 return False
         return True
 
@@ -907,9 +918,9 @@ def enclose(drawing, channel, risers, rows, tap, net, left, boundary):
     return db.DBox(left, bottom, right, top)
 
 
-def above(row):
+def above(row, gate_order=None):
     """Baseline to the top of the highest gate track."""
-    gates = len(row.nets(("gate",)))
+    gates = len(gate_order or row.nets(("gate",)))
     return max(device["w"] for device in row.devices) + Row.GATE_FIRST + PITCH * (gates - 1) + PAD / 2
 
 
@@ -927,18 +938,25 @@ def draw_comparator(path):
     nmos.add("nmos", 1, 0.5, 1, "vss", "o1", "o2")
     nmos.add("nmos", 1, 0.5, 1, "vss", "m2", "m2")
     nmos.add("nmos", 1, 0.5, 1, "o1", "m2", "vss")
-    nmos_order = ["o1", "m2", "o2", "vss", "out"]
+    nmos_order = ["o1", "", "m2", "o2", "vss", "out"]
+    nmos_gates = ["o1", "", "m2", "", "o2"]
 
-    # inverter PMOS, stage 4 source, stage 3 pair and tail
+    # inverter PMOS, stage 4 source, stage 3 pair and tail, steering and its source
+    # The steering pair sits beside stage 3, because o1 and m2 are the
+    # nodes whose wiring slows the comparator most.
     lower = Row(drawing, 0.0)
     lower.add("pmos", 2, 0.4, 1, "out", "o2", "vdd")
     lower.add("pmos", 2, 2, 1, "vdd", "pbias", "o2")
     lower.add("pmos", 3, 2, 1, "vdd", "pbias", "tail3")
     lower.add("pmos", 4, 0.5, 1, "tail3", "f2", "m2")
     lower.add("pmos", 4, 0.5, 1, "o1", "f1", "tail3")
-    lower_order = ["o1", "m2", "o2", "tail3", "out", "vdd"]
+    lower.add("pmos", 0.5, 1, 1, "d1", "o1", "hs")
+    lower.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
+    lower.add("pmos", 0.5, 3, 1, "hs", "pbias", "vdd")
+    lower_order = ["o1", "", "m2", "d1", "", "d2", "hs", "o2", "tail3", "out", "vdd"]
+    lower_gates = ["o1", "", "m2", "pbias", "f1", "", "f2", "o2"]
 
-    # bias, first and second tails, stage 2 pair, steering and its source
+    # bias, first and second tails, stage 2 pair
     upper = Row(drawing, 0.0)
     upper.add("pmos", 2, 2, 1, "vdd", "pbias", "pbias")
     upper.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
@@ -946,10 +964,8 @@ def draw_comparator(path):
     upper.add("pmos", 2.5, 2, 2, "vdd", "pbias", "tail2")
     upper.add("pmos", 4, 0.5, 1, "f2", "d1", "tail2")
     upper.add("pmos", 4, 0.5, 1, "tail2", "d2", "f1")
-    upper.add("pmos", 0.5, 1, 1, "d1", "o1", "hs")
-    upper.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
-    upper.add("pmos", 0.5, 3, 1, "hs", "pbias", "vdd")
-    upper_order = ["d1", "d2", "f2", "f1", "hs", "tail2", "tail1", "pbias", "vdd"]
+    upper_order = ["f2", "", "f1", "tail2", "tail1", "pbias", "vdd"]
+    upper_gates = ["pbias", "d1", "", "d2"]
 
     # input pair, ABBA
     pair = Row(drawing, 0.0)
@@ -957,26 +973,29 @@ def draw_comparator(path):
     pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inp", "d1")
-    pair_order = ["d1", "d2", "tail1"]
+    pair_order = ["d1", "", "d2", "tail1"]
 
-    # columns: stage 3 over the mirror, stage 2 over stage 3, the pair over stage 2 and the steering
+    # Free tracks between nets that swing against each other, or that a
+    # stage couples back to its own input, hold their coupling down.
+
+    # columns: stage 3 over the mirror, stage 2 over stage 3, the pair over stage 2
     probe = {name: row_activ(row.devices) for name, row in (("nmos", nmos), ("lower", lower), ("upper", upper), ("pair", pair))}
     lower_x = probe["upper"][4].left - probe["lower"][3].left
     nmos_x = lower_x + probe["lower"][3].left - probe["nmos"][2].left
-    pair_x = (probe["upper"][4].left + probe["upper"][7].right - probe["pair"][-1].right) / 2
+    pair_x = (probe["upper"][4].left + probe["upper"][5].right - probe["pair"][-1].right) / 2
     base = inside - min(0.0, lower_x, nmos_x)
     nmos.x, lower.x, upper.x, pair.x = base + nmos_x, base + lower_x, base, base + pair_x
 
     # heights
     nmos_y = RING + RING_CLEAR + nmos.depth(nmos_order)
-    lower_y = nmos_y + above(nmos) + RING_CLEAR + RING + 1.0 + WELL_EDGE + RING + RING_CLEAR + lower.depth(lower_order)
-    upper_y = lower_y + above(lower) + PITCH + upper.depth(upper_order)
-    pair_y = upper_y + above(upper) + RING_CLEAR + RING + 2 * WELL_EDGE + WELL_SPACE + RING + RING_CLEAR + pair.depth(pair_order)
+    lower_y = nmos_y + above(nmos, nmos_gates) + RING_CLEAR + RING + 1.0 + WELL_EDGE + RING + RING_CLEAR + lower.depth(lower_order)
+    upper_y = lower_y + above(lower, lower_gates) + PITCH + upper.depth(upper_order)
+    pair_y = upper_y + above(upper, upper_gates) + RING_CLEAR + RING + 2 * WELL_EDGE + WELL_SPACE + RING + RING_CLEAR + pair.depth(pair_order)
 
-    nmos.draw(nmos_y, nmos_order)
+    nmos.draw(nmos_y, nmos_order, nmos_gates)
     enclose(drawing, channel, risers, [nmos], "ptap", "vss", ring_left, boundary)
-    lower.draw(lower_y, lower_order)
-    upper.draw(upper_y, upper_order)
+    lower.draw(lower_y, lower_order, lower_gates)
+    upper.draw(upper_y, upper_order, upper_gates)
     pmos = enclose(drawing, channel, risers, [lower, upper], "ntap", "vdd", ring_left, boundary)
 
     # The pair's bodies are on tail1, so it has an n-well of its own inside
@@ -984,12 +1003,12 @@ def draw_comparator(path):
     pair.draw(pair_y, pair_order)
     well = enclose(drawing, channel, risers, [pair], "ntap", "tail1", pair.x - RING_GAP - RING, boundary)
 
-    # risers, the high-impedance nodes first
-    links = [("d1", pair.sd_y, upper.gate_y), ("d1", upper.gate_y, upper.sd_y),
-             ("d2", pair.sd_y, upper.gate_y), ("d2", upper.gate_y, upper.sd_y),
+    # risers, the slowest nodes first
+    links = [("o1", nmos.sd_y, nmos.gate_y), ("o1", nmos.gate_y, lower.sd_y), ("o1", lower.sd_y, lower.gate_y),
+             ("m2", nmos.sd_y, nmos.gate_y), ("m2", nmos.gate_y, lower.sd_y), ("m2", lower.sd_y, lower.gate_y),
              ("f1", upper.sd_y, lower.gate_y), ("f2", upper.sd_y, lower.gate_y),
-             ("o1", nmos.sd_y, nmos.gate_y), ("o1", nmos.gate_y, lower.sd_y), ("o1", lower.sd_y, upper.gate_y),
-             ("m2", nmos.sd_y, nmos.gate_y), ("m2", nmos.gate_y, lower.sd_y), ("m2", lower.sd_y, upper.gate_y),
+             ("d1", pair.sd_y, upper.gate_y), ("d1", upper.gate_y, lower.sd_y),
+             ("d2", pair.sd_y, upper.gate_y), ("d2", upper.gate_y, lower.sd_y),
              ("o2", nmos.sd_y, nmos.gate_y), ("o2", nmos.gate_y, lower.sd_y), ("o2", lower.sd_y, lower.gate_y),
              ("tail1", pair.sd_y, upper.sd_y)]
     for net, first, second in links:
@@ -1009,7 +1028,7 @@ def draw_comparator(path):
         via(drawing, 0, bottom_pad.x, bottom_pad.y)
         risers.span(net, bottom_pad.y, bottom_pad.x, bottom_pad.x)
         risers.link(net, pair.sd_y[net], bottom_pad.y, bottom_pad.x)
-    stage_2 = max(pmos.right + WELL_EDGE + 1.5, stage_1 + 2.5)
+    stage_2 = max(pmos.right + WELL_EDGE + 1.5, stage_1 + 2 * LOAD_PITCH)
     floor = upper.sd_y["f1"] - pad_y
     for net, (bottom_pad, top_pad) in zip(("f1", "f2"), load_pair(drawing, stage_2, floor, 44.0)):
         tops.append(top_pad)
@@ -1028,7 +1047,7 @@ def draw_comparator(path):
     # bias resistor, 2200 um in 50 segments
     # It sits 3 um above the loads, so its taps pass over their vss line.
     length = 44.0
-    first, last, _ = resistor(drawing, stage_2 + 3.2, floor + 3.0, 0.5, [length] * 50)
+    first, last, _ = resistor(drawing, stage_2 + LOAD_PITCH + 2.2, floor + 3.0, 0.5, [length] * 50)
     resistor_taps(drawing, channel, first, last, "pbias", "vss")
 
     channel.draw(["inp", "inn", "out", "vdd", "vss"])
