@@ -47,8 +47,8 @@ xsteer2   d2 m2 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 * Stage 2, second pair on rhigh loads, 5 uA
 * ------------------------------------------------------------------------------
 xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=2
-xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
+xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
 xload3    f1 vss vss  rhigh  w=0.5u l=44u              ; 120 kohm, f1 and f2 near 0.3 V
 xload4    f2 vss vss  rhigh  w=0.5u l=44u
 
@@ -56,8 +56,8 @@ xload4    f2 vss vss  rhigh  w=0.5u l=44u
 * Stage 3, pair with a mirror load, 3 uA
 * ------------------------------------------------------------------------------
 xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=3u l=2u ng=1
-xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
+xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
 xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
 xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
 

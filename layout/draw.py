@@ -948,8 +948,8 @@ def draw_comparator(path):
     lower.add("pmos", 2, 0.4, 1, "out", "o2", "vdd")
     lower.add("pmos", 2, 2, 1, "vdd", "pbias", "o2")
     lower.add("pmos", 3, 2, 1, "vdd", "pbias", "tail3")
-    lower.add("pmos", 4, 0.5, 1, "tail3", "f2", "m2")
-    lower.add("pmos", 4, 0.5, 1, "o1", "f1", "tail3")
+    lower.add("pmos", 2, 0.5, 2, "tail3", "f2", "m2")
+    lower.add("pmos", 2, 0.5, 2, "tail3", "f1", "o1")
     lower.add("pmos", 0.5, 1, 1, "d1", "o1", "hs")
     lower.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
     lower.add("pmos", 0.5, 3, 1, "hs", "pbias", "vdd")
@@ -962,8 +962,8 @@ def draw_comparator(path):
     upper.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
     upper.add("pmos", 3, 2, 4, "vdd", "pbias", "tail1")
     upper.add("pmos", 2.5, 2, 2, "vdd", "pbias", "tail2")
-    upper.add("pmos", 4, 0.5, 1, "f2", "d1", "tail2")
-    upper.add("pmos", 4, 0.5, 1, "tail2", "d2", "f1")
+    upper.add("pmos", 2, 0.5, 2, "tail2", "d1", "f2")
+    upper.add("pmos", 2, 0.5, 2, "tail2", "d2", "f1")
     upper_order = ["f2", "", "f1", "tail2", "tail1", "pbias", "vdd"]
     upper_gates = ["pbias", "d1", "", "d2"]
 
