@@ -55,11 +55,11 @@ xload4    f2 vss vss  rhigh  w=0.5u l=44u
 * ------------------------------------------------------------------------------
 * Stage 3, pair with a mirror load, 3 uA
 * ------------------------------------------------------------------------------
-xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=3u l=2u ng=1
+xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=6u l=2u ng=2
 xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
 xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
-xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
-xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=2u l=0.5u ng=2
+xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=2u l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
 * Stage 4 and output inverter

@@ -936,8 +936,8 @@ def draw_comparator(path):
     nmos = Row(drawing, 0.0)
     nmos.add("nmos", 0.5, 0.45, 1, "out", "o2", "vss")
     nmos.add("nmos", 1, 0.5, 1, "vss", "o1", "o2")
-    nmos.add("nmos", 1, 0.5, 1, "vss", "m2", "m2")
-    nmos.add("nmos", 1, 0.5, 1, "o1", "m2", "vss")
+    nmos.add("nmos", 1, 0.5, 2, "vss", "m2", "m2")
+    nmos.add("nmos", 1, 0.5, 2, "vss", "m2", "o1")
     nmos_order = ["o1", "", "m2", "o2", "vss", "out"]
     nmos_gates = ["o1", "", "m2", "", "o2"]
 
@@ -947,7 +947,7 @@ def draw_comparator(path):
     lower = Row(drawing, 0.0)
     lower.add("pmos", 2, 0.4, 1, "out", "o2", "vdd")
     lower.add("pmos", 2, 2, 1, "vdd", "pbias", "o2")
-    lower.add("pmos", 3, 2, 1, "vdd", "pbias", "tail3")
+    lower.add("pmos", 3, 2, 2, "vdd", "pbias", "tail3")
     lower.add("pmos", 2, 0.5, 2, "tail3", "f2", "m2")
     lower.add("pmos", 2, 0.5, 2, "tail3", "f1", "o1")
     lower.add("pmos", 0.5, 1, 1, "d1", "o1", "hs")
