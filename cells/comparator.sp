@@ -46,11 +46,11 @@ xsteer2   d2 m2 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 * ------------------------------------------------------------------------------
 * Stage 2, second pair on rhigh loads, 5 uA
 * ------------------------------------------------------------------------------
-xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=2
+xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=7.5u l=2u ng=3
 xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
 xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
-xload3    f1 vss vss  rhigh  w=0.5u l=44u              ; 120 kohm, f1 and f2 near 0.3 V
-xload4    f2 vss vss  rhigh  w=0.5u l=44u
+xload3    f1 vss vss  rhigh  w=0.5u l=29.3u             ; 120 kohm, f1 and f2 near 0.3 V
+xload4    f2 vss vss  rhigh  w=0.5u l=29.3u
 
 * ------------------------------------------------------------------------------
 * Stage 3, pair with a mirror load, 3 uA

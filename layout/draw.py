@@ -961,7 +961,7 @@ def draw_comparator(path):
     upper.add("pmos", 2, 2, 1, "vdd", "pbias", "pbias")
     upper.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
     upper.add("pmos", 3, 2, 4, "vdd", "pbias", "tail1")
-    upper.add("pmos", 2.5, 2, 2, "vdd", "pbias", "tail2")
+    upper.add("pmos", 2.5, 2, 3, "vdd", "pbias", "tail2")
     upper.add("pmos", 2, 0.5, 2, "tail2", "d1", "f2")
     upper.add("pmos", 2, 0.5, 2, "tail2", "d2", "f1")
     upper_order = ["f2", "", "f1", "tail2", "tail1", "pbias", "vdd"]
@@ -1030,7 +1030,7 @@ def draw_comparator(path):
         risers.link(net, pair.sd_y[net], bottom_pad.y, bottom_pad.x)
     stage_2 = max(pmos.right + WELL_EDGE + 1.5, stage_1 + 2 * LOAD_PITCH)
     floor = upper.sd_y["f1"] - pad_y
-    for net, (bottom_pad, top_pad) in zip(("f1", "f2"), load_pair(drawing, stage_2, floor, 44.0)):
+    for net, (bottom_pad, top_pad) in zip(("f1", "f2"), load_pair(drawing, stage_2, floor, 29.3)):
         tops.append(top_pad)
         via(drawing, 0, bottom_pad.x, bottom_pad.y)
         risers.span(net, bottom_pad.y, bottom_pad.x, bottom_pad.x)
