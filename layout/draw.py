@@ -953,7 +953,7 @@ def draw_comparator(path):
     lower.add("pmos", 0.5, 1, 1, "d1", "o1", "hs")
     lower.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
     lower.add("pmos", 0.5, 3, 1, "hs", "pbias", "vdd")
-    lower_order = ["o1", "", "m2", "d1", "", "d2", "hs", "o2", "tail3", "out", "vdd"]
+    lower_order = ["o1", "", "m2", "d1", "", "d2", "", "hs", "o2", "tail3", "out", "vdd"]
     lower_gates = ["o1", "", "m2", "pbias", "f1", "", "f2", "o2"]
 
     # bias, first and second tails, stage 2 pair
@@ -973,7 +973,7 @@ def draw_comparator(path):
     pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inp", "d1")
-    pair_order = ["d1", "", "d2", "tail1"]
+    pair_order = ["d1", "", "d2", "", "tail1"]
 
     # Free tracks between nets that swing against each other, or that a
     # stage couples back to its own input, hold their coupling down.
