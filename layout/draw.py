@@ -69,6 +69,8 @@ TM1_MIN    = 1.64   # TopMetal1 width
 WELL_EDGE  = 0.62   # thick-oxide n-well enclosure and space of taps
 WELL_SPACE = 1.80   # p-well between n-wells on different nets
 TGO_EDGE   = 0.27   # ThickGateOx extension over Activ
+LOAD_PITCH = 2.50   # comparator rhigh loads of one stage
+RISER_GAP  = 1.20   # comparator riser to a riser of another net
 
 
 def snap(value):
@@ -831,10 +833,6 @@ def row_activ(devices):
     row.devices = [dict(device) for device in devices]
     row.draw(0.0)
     return row.activ
-
-
-LOAD_PITCH = 2.5    # rhigh loads of one stage
-RISER_GAP  = 1.20   # riser to a riser of another net
 
 
 class Risers:
