@@ -591,8 +591,10 @@ by the analog blocks; section 5 gives its bound.
 ``layout/draw.py`` draws the footer, OTA, converter and comparator of the
 core, and the header unit array, as separate cells from the kit's PCells.
 The footer's two sense fingers sit at the centroid of its array with dummy
-fingers at its edges; the OTA input pair, the converter's mirror and the
-comparator's input pair and load are common-centroid or interdigitated. P+
+fingers at its edges. The OTA input pair, the converter's mirror and the
+comparator's input pair are common-centroid or interdigitated, and the
+comparator's two first-stage loads sit side by side with the same length and
+orientation. P+
 rings to ``vss`` surround the NMOS and N+ rings to ``vdd`` the PMOS. The
 header is a unit array of its own, to be placed beside the domain's supply
 rail outside the core. The areas are those of ``signoff run`` of the drawn
@@ -611,9 +613,9 @@ blocks (README, drawn blocks).
    * - converter
      - 3637.3
    * - comparator
-     - 3406.6
+     - 7901.1
    * - core, the four cells above
-     - 18356.2
+     - 22850.7
    * - header, 18 units and the replica
      - 2632.3
 

@@ -104,6 +104,50 @@ A behavioural source that switched the stimulus on time stopped the bench
 with 'timestep too small'. The bench now stacks PWL and EXP sources and
 selects the measurement with ``alterparam``.
 
+2.11 Wiring of the first drawing
+--------------------------------
+The first drawing of the four-stage comparator routed its internal nets
+through the side channel on long Metal2 tracks, which added 15 to 33 fF to
+each internal node against 5 to 13 fF from the devices. The extracted view
+then needed 24 ns at 12 mV and a crest 34 mV past the tap at tt, and at
+ss_hot no crest up to 40 mV was resolved. The internal nets now stay on
+local Metal2 runs inside their row and change rows on Metal3 risers, and only
+the ports, pbias and the supplies reach the channel. Every internal node
+carries under about 8 fF of wiring.
+
+2.12 Which nodes set the speed
+------------------------------
+Removing the wiring capacitance from o1 and m2 alone took the crest excess
+at tt from 20 to 14 mV and the delay from 11.5 to 6.8 ns, while the same on
+d1 and d2, or on f1 and f2, gained 1 to 2 mV. The steering pair now sits in
+the row of the third stage, and the second and third stages are drawn as two
+fingers with a shared drain, which halves the drain junction on f1, f2, o1
+and m2.
+
+2.13 Wiring alone was not enough
+--------------------------------
+After the layout changes the extracted view still needed 16 mV at tt and
+22 mV at ss_hot. The third stage now runs at 6 uA with a doubled mirror and
+the second at 7.5 uA on 80 kohm loads, for 14 and 18 mV. This costs 5.5 uA
+at tt (28.0 uA for the comparator).
+
+2.14 Spacing and coupling in the compact drawing
+------------------------------------------------
+A riser's via pad 0.145 um from a strip's via pad left a Metal2 notch under
+the 0.21 um space rule, and a d2 run crossed the d1 load's via stack (LVS
+short). Risers now stack on an existing pad or stay a full pitch away, and
+the net pads sit level with the lower of the two tracks. Neighbouring runs at
+0.6 um pitch coupled o1 to m2 by 5.2 fF, so nets that swing against each
+other now have an empty track between them.
+
+2.15 Offset over mismatch
+-------------------------
+On the extracted comparator at ss_hot, 20 fixed seeds of a scratch offset
+bench gave -11.6 to +9.7 mV (sigma 5.3 mV). A longer input pair raised the
+hysteresis and the crest excess. A wider pair lowered the hysteresis and the
+worst offset only by about 15 %. Neither was kept. The crest margin over the
+sign-off seeds at ss_hot shows what the offset costs.
+
 3 Driver and header
 ===================
 
