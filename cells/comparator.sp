@@ -44,24 +44,22 @@ xsteer1   d1 o1 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 xsteer2   d2 m2 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 
 * ------------------------------------------------------------------------------
-* Stage 2, second pair on rhigh loads, 7.5 uA
+* Stage 2, second pair on rhigh loads, 5 uA
 * ------------------------------------------------------------------------------
-xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=7.5u l=2u ng=3
-xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
-xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
-xload3    f1 vss vss  rhigh  w=0.5u l=29.3u            ; 80 kohm, f1 and f2 near 0.3 V
-xload4    f2 vss vss  rhigh  w=0.5u l=29.3u
+xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=2
+xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xload3    f1 vss vss  rhigh  w=0.5u l=44u              ; 120 kohm, f1 and f2 near 0.3 V
+xload4    f2 vss vss  rhigh  w=0.5u l=44u
 
 * ------------------------------------------------------------------------------
-* Stage 3, pair with a mirror load, 6 uA
+* Stage 3, pair with a mirror load, 3 uA
 * ------------------------------------------------------------------------------
-* The mirror is twice the gain device, so xgain carries 0.75 of the pull-up
-* current at balance and o2 stays high until o1 rises.
-xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=6u l=2u ng=2
-xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
-xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=2
-xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=2u l=0.5u ng=2
-xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=2u l=0.5u ng=2
+xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=3u l=2u ng=1
+xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
 * Stage 4 and output inverter

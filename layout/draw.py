@@ -69,8 +69,6 @@ TM1_MIN    = 1.64   # TopMetal1 width
 WELL_EDGE  = 0.62   # thick-oxide n-well enclosure and space of taps
 WELL_SPACE = 1.80   # p-well between n-wells on different nets
 TGO_EDGE   = 0.27   # ThickGateOx extension over Activ
-LOAD_PITCH = 2.50   # comparator rhigh loads of one stage
-RISER_GAP  = 1.20   # comparator riser to a riser of another net
 
 
 def snap(value):
@@ -543,27 +541,20 @@ class Row:
         """Baseline to the bottom of the lowest track pad."""
         return self.SD_FIRST + PITCH * (len(order or self.nets(("left", "right"))) - 1) + PAD / 2
 
-    def draw(self, y, order=None, gate_order=None):
-        """Draw with the baseline at y and the source and drain tracks in order, top first.
-
-        The gate tracks go in gate_order, nearest first. An empty name in
-        either order leaves a track free.
-        """
+    def draw(self, y, order=None):
+        """Draw with the baseline at y and the source and drain tracks in order, top first."""
         drawing = self.drawing
         order = order or self.nets(("left", "right"))
         tallest = y + max(device["w"] for device in self.devices)
         track_y = {net: y - self.SD_FIRST - PITCH * index for index, net in enumerate(order)}
-        gate_y = {net: tallest + self.GATE_FIRST + PITCH * index
-                  for index, net in enumerate(gate_order or self.nets(("gate",)))}
+        gate_y = {net: tallest + self.GATE_FIRST + PITCH * index for index, net in enumerate(self.nets(("gate",)))}
         reach = []
-        self.activ = []
 
         x = self.x
         for device in self.devices:
             name = "pmosHV" if device["kind"] == "pmos" else "nmosHV"
             shapes = drawing.pcell_at(name, x, y, w=f"{device['w'] * device['ng']:g}u", l=f"{device['l']:g}u", ng=device["ng"])
             activ = max(shapes["activ"], key=lambda found: found.area())
-            self.activ.append(activ)
 
             # sources and drains
             for index, strip in enumerate(shapes["metal1"]):
@@ -591,15 +582,9 @@ class Row:
             x = activ.right + DEVICE_GAP
 
         self.right = x - DEVICE_GAP
-        self.sd_y, self.gate_y = track_y, gate_y
         self.bottom = min(track_y.values()) - PAD / 2
         self.top = max(gate_y.values()) + PAD / 2
         self.tracks = {}
-        self.spans, self.pads = {}, {}
-        for net, track, centre in reach:
-            low, high = self.spans.get((net, track), (centre, centre))
-            self.spans[(net, track)] = (min(low, centre), max(high, centre))
-            self.pads.setdefault((net, track), []).append(centre)
         for net, track, _ in reach:
             end = max(found for other, height, found in reach if (other, height) == (net, track))
             if (track, end) not in self.tracks.setdefault(net, []):
@@ -811,241 +796,86 @@ def load_resistor(drawing, x, y, length):
     return pads[0].center(), pads[-1].center()
 
 
-def load_pair(drawing, x, floor, length):
-    """Two rhigh loads 2.5 um apart, each under its own cover; returns their bottom and top pads.
-
-    The loads swing in opposite directions, so they are kept apart to hold
-    down the coupling between them.
-    """
-    pads = []
-    for left in (x, x + LOAD_PITCH):
-        pads.append(load_resistor(drawing, left, floor, length))
-        for layer in ("psd", "nsd"):
-            drawing.box(layer, left - 0.18, floor - 0.61, left + 0.68, floor + length + 0.61)
-        drawing.box("extblock", left - 0.2, floor - 0.61, left + 0.7, floor + length + 0.61)
-        drawing.box("salblock", left - 0.2, floor, left + 0.7, floor + length)
-    return pads
-
-
-def row_activ(devices):
-    """Activ boxes of a row drawn at the origin of a scratch layout, for alignment."""
-    row = Row(Drawing("probe"), 0.0)
-    row.devices = [dict(device) for device in devices]
-    row.draw(0.0)
-    return row.activ
-
-
-class Risers:
-    """Metal2 spans of internal nets and the Metal3 risers that join them.
-
-    A riser goes where both spans already reach, or where the least Metal2
-    must be added, and keeps 1.2 um from the risers of other nets. Its via
-    pads either stack on a pad of the span or keep a pitch from it, because
-    a narrower gap leaves a Metal2 notch.
-    """
-
-    def __init__(self, drawing):
-        self.drawing = drawing
-        self.spans = {}
-        self.pads = {}
-        self.placed = []
-
-    def span(self, net, y, low, high, pads=()):
-        known = self.spans.setdefault((net, y), [low, high])
-        known[0], known[1] = min(known[0], low), max(known[1], high)
-        self.pads.setdefault((net, y), []).extend(pads)
-
-    def free(self, net, x, low, high):
-        for y in (low, high):
-            if any(1e-6 < abs(x - pad) < PITCH - 1e-6 for pad in self.pads.get((net, y), [])):
-                return False
-        for other, found, bottom, top in self.placed:
-            if other != net and abs(x - found) < RISER_GAP - 1e-6 and low < top + PITCH and bottom < high + PITCH:
-                return False
-        return True
-
-    def link(self, net, first, second, x=None):
-        a, b = self.spans[(net, first)], self.spans[(net, second)]
-        low, high = min(first, second), max(first, second)
-        if x is None:
-            left, right = min(a[0], b[0]) - 10.0, max(a[1], b[1]) + 10.0
-            steps = int(round((right - left) / 0.05))
-            candidates = [snap(left + 0.05 * step) for step in range(steps + 1)]
-            cost = lambda point: (max(0, a[0] - point) + max(0, point - a[1]) + max(0, b[0] - point)
-                                  + max(0, point - b[1]))
-            candidates.sort(key=lambda point: (round(cost(point), 3), abs(point - (max(a[0], b[0]) + min(a[1], b[1])) / 2)))
-            x = next(point for point in candidates if self.free(net, point, low, high))
-        self.placed.append((net, x, low, high))
-        self.pads[(net, first)].append(x)
-        self.pads[(net, second)].append(x)
-        for known in (a, b):
-            known[0], known[1] = min(known[0], x), max(known[1], x)
-        drawing = self.drawing
-        drawing.box("metal3", x - TRACK / 2, low, x + TRACK / 2, high)
-        via(drawing, 1, x, first)
-        via(drawing, 1, x, second)
-
-    def draw(self):
-        for (net, y), (low, high) in self.spans.items():
-            self.drawing.box("metal2", low - TRACK / 2, y - TRACK / 2, high + TRACK / 2, y + TRACK / 2)
-
-
-def enclose(drawing, channel, risers, rows, tap, net, left, boundary):
-    """A tap ring on net round rows already drawn; boundary nets run out to the channel, the rest stay local.
-
-    Every track of the ring's net drops a via onto the ring's left side.
-    Returns the ring's outer box.
-    """
-    bottom = min(row.bottom for row in rows) - RING_CLEAR - RING
-    top = max(row.top for row in rows) + RING_CLEAR + RING
-    right = max(row.right for row in rows) + RING_GAP + RING
-    core_ring(drawing, left, bottom, right, top, tap)
-    side = left + RING / 2
-    if net in boundary:
-        drawing.box("via1", side - VIA / 2, bottom + RING / 2 - VIA / 2, side + VIA / 2, bottom + RING / 2 + VIA / 2)
-        channel.tap(net, bottom + RING / 2, side)
-    for row in rows:
-        for (found, y), (low, high) in row.spans.items():
-            if found == net:
-                drawing.box("via1", side - VIA / 2, y - VIA / 2, side + VIA / 2, y + VIA / 2)
-                low = side
-            if found in boundary:
-                channel.tap(found, y, high)
-            else:
-                risers.span(found, y, low, high, row.pads[(found, y)])
-    return db.DBox(left, bottom, right, top)
-
-
-def above(row, gate_order=None):
-    """Baseline to the top of the highest gate track."""
-    gates = len(gate_order or row.nets(("gate",)))
-    return max(device["w"] for device in row.devices) + Row.GATE_FIRST + PITCH * (gates - 1) + PAD / 2
-
-
 def draw_comparator(path):
     drawing = Drawing("comparator")
-    boundary = ["inp", "inn", "out", "vdd", "vss", "pbias"]
-    channel = Channel(drawing, 0.3, boundary)
-    risers = Risers(drawing)
+    channel = Channel(drawing, 0.3, ["inp", "inn", "out", "vdd", "vss", "pbias", "tail1", "d1", "d2", "hs",
+                                     "tail2", "f1", "f2", "tail3", "o1", "m2", "o2"])
     ring_left = channel.right + 1.5
     inside = ring_left + RING + RING_GAP
 
     # mirror, gain stage and inverter NMOS
-    nmos = Row(drawing, 0.0)
-    nmos.add("nmos", 0.5, 0.45, 1, "out", "o2", "vss")
-    nmos.add("nmos", 1, 0.5, 1, "vss", "o1", "o2")
-    nmos.add("nmos", 1, 0.5, 2, "vss", "m2", "m2")
-    nmos.add("nmos", 1, 0.5, 2, "vss", "m2", "o1")
-    nmos_order = ["o1", "", "m2", "o2", "vss", "out"]
-    nmos_gates = ["o1", "", "m2", "", "o2"]
-
-    # inverter PMOS, stage 4 source, stage 3 pair and tail, steering and its source
-    # The steering pair sits beside stage 3, because o1 and m2 are the
-    # nodes whose wiring slows the comparator most.
-    lower = Row(drawing, 0.0)
-    lower.add("pmos", 2, 0.4, 1, "out", "o2", "vdd")
-    lower.add("pmos", 2, 2, 1, "vdd", "pbias", "o2")
-    lower.add("pmos", 3, 2, 2, "vdd", "pbias", "tail3")
-    lower.add("pmos", 2, 0.5, 2, "tail3", "f2", "m2")
-    lower.add("pmos", 2, 0.5, 2, "tail3", "f1", "o1")
-    lower.add("pmos", 0.5, 1, 1, "d1", "o1", "hs")
-    lower.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
-    lower.add("pmos", 0.5, 3, 1, "hs", "pbias", "vdd")
-    lower_order = ["o1", "", "m2", "d1", "", "d2", "", "hs", "o2", "tail3", "out", "vdd"]
-    lower_gates = ["o1", "", "m2", "pbias", "f1", "", "f2", "o2"]
-
-    # bias, first and second tails, stage 2 pair
-    upper = Row(drawing, 0.0)
-    upper.add("pmos", 2, 2, 1, "vdd", "pbias", "pbias")
-    upper.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
-    upper.add("pmos", 3, 2, 4, "vdd", "pbias", "tail1")
-    upper.add("pmos", 2.5, 2, 3, "vdd", "pbias", "tail2")
-    upper.add("pmos", 2, 0.5, 2, "tail2", "d1", "f2")
-    upper.add("pmos", 2, 0.5, 2, "tail2", "d2", "f1")
-    upper_order = ["f2", "", "f1", "tail2", "tail1", "pbias", "vdd"]
-    upper_gates = ["pbias", "d1", "", "d2"]
+    loads = Row(drawing, inside)
+    loads.add("nmos", 1, 0.5, 1, "m2", "m2", "vss")
+    loads.add("nmos", 1, 0.5, 1, "vss", "m2", "o1")
+    loads.add("nmos", 1, 0.5, 1, "o2", "o1", "vss")
+    loads.add("nmos", 0.5, 0.45, 1, "vss", "o2", "out")
+    loads.draw(RING + RING_CLEAR + loads.depth())
+    nmos = region(drawing, channel, [loads], "ptap", "vss", ring_left)
 
     # input pair, ABBA
-    pair = Row(drawing, 0.0)
+    # The pair's bodies are on tail1, so it has an n-well of its own inside an
+    # ntap ring tied to tail1.
+    pair = Row(drawing, inside)
     pair.add("pmos", 3, 0.5, 2, "tail1", "inp", "d1")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
     pair.add("pmos", 3, 0.5, 2, "tail1", "inp", "d1")
-    pair_order = ["d1", "", "d2", "", "tail1"]
+    pair.draw(nmos.top + 1.0 + WELL_EDGE + RING + RING_CLEAR + pair.depth())
+    well = region(drawing, channel, [pair], "ntap", "tail1", ring_left)
 
-    # Free tracks between nets that swing against each other, or that a
-    # stage couples back to its own input, hold their coupling down.
+    # bias, current sources and inverter PMOS
+    sources = Row(drawing, inside)
+    sources.add("pmos", 2, 2, 1, "vdd", "pbias", "pbias")
+    sources.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
+    sources.add("pmos", 3, 2, 4, "vdd", "pbias", "tail1")
+    sources.add("pmos", 2.5, 2, 2, "vdd", "pbias", "tail2")
+    sources.add("pmos", 3, 2, 1, "vdd", "pbias", "tail3")
+    sources.add("pmos", 0.5, 3, 1, "vdd", "pbias", "hs")
+    sources.add("pmos", 2, 2, 1, "vdd", "pbias", "o2")
+    sources.add("pmos", 2, 0.4, 1, "vdd", "o2", "out")
+    sources.draw(well.top + 2 * WELL_EDGE + WELL_SPACE + RING + RING_CLEAR + sources.depth())
 
-    # columns: stage 3 over the mirror, stage 2 over stage 3, the pair over stage 2
-    probe = {name: row_activ(row.devices) for name, row in (("nmos", nmos), ("lower", lower), ("upper", upper), ("pair", pair))}
-    lower_x = probe["upper"][4].left - probe["lower"][3].left
-    nmos_x = lower_x + probe["lower"][3].left - probe["nmos"][2].left
-    pair_x = (probe["upper"][4].left + probe["upper"][5].right - probe["pair"][-1].right) / 2
-    base = inside - min(0.0, lower_x, nmos_x)
-    nmos.x, lower.x, upper.x, pair.x = base + nmos_x, base + lower_x, base, base + pair_x
-
-    # heights
-    nmos_y = RING + RING_CLEAR + nmos.depth(nmos_order)
-    lower_y = nmos_y + above(nmos, nmos_gates) + RING_CLEAR + RING + 1.0 + WELL_EDGE + RING + RING_CLEAR + lower.depth(lower_order)
-    upper_y = lower_y + above(lower, lower_gates) + PITCH + upper.depth(upper_order)
-    pair_y = upper_y + above(upper, upper_gates) + RING_CLEAR + RING + 2 * WELL_EDGE + WELL_SPACE + RING + RING_CLEAR + pair.depth(pair_order)
-
-    nmos.draw(nmos_y, nmos_order, nmos_gates)
-    enclose(drawing, channel, risers, [nmos], "ptap", "vss", ring_left, boundary)
-    lower.draw(lower_y, lower_order, lower_gates)
-    upper.draw(upper_y, upper_order, upper_gates)
-    pmos = enclose(drawing, channel, risers, [lower, upper], "ntap", "vdd", ring_left, boundary)
-
-    # The pair's bodies are on tail1, so it has an n-well of its own inside
-    # an ntap ring tied to tail1.
-    pair.draw(pair_y, pair_order)
-    well = enclose(drawing, channel, risers, [pair], "ntap", "tail1", pair.x - RING_GAP - RING, boundary)
-
-    # risers, the slowest nodes first
-    links = [("o1", nmos.sd_y, nmos.gate_y), ("o1", nmos.gate_y, lower.sd_y), ("o1", lower.sd_y, lower.gate_y),
-             ("m2", nmos.sd_y, nmos.gate_y), ("m2", nmos.gate_y, lower.sd_y), ("m2", lower.sd_y, lower.gate_y),
-             ("f1", upper.sd_y, lower.gate_y), ("f2", upper.sd_y, lower.gate_y),
-             ("d1", pair.sd_y, upper.gate_y), ("d1", upper.gate_y, lower.sd_y),
-             ("d2", pair.sd_y, upper.gate_y), ("d2", upper.gate_y, lower.sd_y),
-             ("o2", nmos.sd_y, nmos.gate_y), ("o2", nmos.gate_y, lower.sd_y), ("o2", lower.sd_y, lower.gate_y),
-             ("tail1", pair.sd_y, upper.sd_y)]
-    for net, first, second in links:
-        risers.link(net, first[net], second[net])
+    # steering, second and third pairs
+    pairs = Row(drawing, inside)
+    pairs.add("pmos", 0.5, 1, 1, "hs", "o1", "d1")
+    pairs.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
+    pairs.add("pmos", 4, 0.5, 1, "tail2", "d2", "f1")
+    pairs.add("pmos", 4, 0.5, 1, "tail2", "d1", "f2")
+    pairs.add("pmos", 4, 0.5, 1, "tail3", "f1", "o1")
+    pairs.add("pmos", 4, 0.5, 1, "tail3", "f2", "m2")
+    pairs.draw(sources.top + PITCH + pairs.depth())
+    pmos = region(drawing, channel, [sources, pairs], "ntap", "vdd", ring_left)
 
     # load resistors, rhigh
-    # Each load is one segment with its net end at the bottom, level with
-    # the lower of the two tracks that feed the pair, and its vss end at the
-    # top. The load on the lower track is on the left, so the other track
-    # passes above its pad.
-    tops = []
-    pad_y = load_resistor(Drawing("probe"), 0.0, 0.0, 1.0)[0].y
-    stage_1 = well.right + WELL_EDGE + 1.5
-    floor = pair.sd_y["d2"] - pad_y
-    for net, (bottom_pad, top_pad) in zip(("d2", "d1"), load_pair(drawing, stage_1, floor, 18.4)):
-        tops.append(top_pad)
-        via(drawing, 0, bottom_pad.x, bottom_pad.y)
-        risers.span(net, bottom_pad.y, bottom_pad.x, bottom_pad.x)
-        risers.link(net, pair.sd_y[net], bottom_pad.y, bottom_pad.x)
-    stage_2 = max(pmos.right + WELL_EDGE + 1.5, stage_1 + 2 * LOAD_PITCH)
-    floor = upper.sd_y["f1"] - pad_y
-    for net, (bottom_pad, top_pad) in zip(("f1", "f2"), load_pair(drawing, stage_2, floor, 29.3)):
-        tops.append(top_pad)
-        via(drawing, 0, bottom_pad.x, bottom_pad.y)
-        risers.span(net, bottom_pad.y, bottom_pad.x, bottom_pad.x)
-        risers.link(net, upper.sd_y[net], bottom_pad.y, bottom_pad.x)
-    risers.draw()
-
-    # vss ends of the loads, over the top to the channel
-    ground = max(pad.y for pad in tops) + 1.0
-    for pad in tops:
-        via(drawing, 0, pad.x, pad.y)
-        drawing.box("metal2", pad.x - TRACK / 2, pad.y, pad.x + TRACK / 2, ground)
-    channel.tap("vss", ground, max(pad.x for pad in tops))
+    # Each load is two segments joined at the top, so both ends sit just
+    # above the PMOS ring and the d and f columns stay short. One cover of
+    # implants and blocks spans both segments, because the gap between them
+    # breaks their space rules. The vss ends meet on a Metal2 line below the
+    # pads, and each net end runs left on a line of its own above them,
+    # higher for the loads further right.
+    floor = pmos.top + WELL_EDGE + 1.5
+    x = ring_left
+    ground = floor - 1.0
+    for index, (net, length) in enumerate((("d1", 9.2), ("d2", 9.2), ("f1", 22.0), ("f2", 22.0))):
+        net_end, net_top = load_resistor(drawing, x, floor, length)
+        vss_end, vss_top = load_resistor(drawing, x + 1.0, floor, length)
+        for layer in ("psd", "nsd"):
+            drawing.box(layer, x - 0.18, floor - 0.61, x + 1.68, floor + length + 0.61)
+        drawing.box("extblock", x - 0.2, floor - 0.61, x + 1.7, floor + length + 0.61)
+        drawing.box("salblock", x - 0.2, floor, x + 1.7, floor + length)
+        drawing.box("metal1", net_top.x - 0.23, net_top.y - 0.2, vss_top.x + 0.23, net_top.y + 0.2)
+        via(drawing, 0, vss_end.x, vss_end.y)
+        drawing.box("metal2", vss_end.x - TRACK / 2, ground, vss_end.x + TRACK / 2, vss_end.y)
+        height = net_end.y + 0.9 + PITCH * index
+        via(drawing, 0, net_end.x, net_end.y)
+        drawing.box("metal2", net_end.x - TRACK / 2, net_end.y, net_end.x + TRACK / 2, height)
+        channel.tap(net, height, net_end.x)
+        x += 2.5
+    channel.tap("vss", ground, vss_end.x)
 
     # bias resistor, 2200 um in 50 segments
-    # It sits 3 um above the loads, so its taps pass over their vss line.
     length = 44.0
-    first, last, _ = resistor(drawing, stage_2 + LOAD_PITCH + 2.2, floor + 3.0, 0.5, [length] * 50)
+    first, last, _ = resistor(drawing, x + 1.0, floor, 0.5, [length] * 50)
     resistor_taps(drawing, channel, first, last, "pbias", "vss")
 
     channel.draw(["inp", "inn", "out", "vdd", "vss"])
