@@ -613,9 +613,9 @@ blocks (README, drawn blocks).
    * - converter
      - 3637.3
    * - comparator
-     - 7901.1
+     - 5996.2
    * - core, the four cells above
-     - 22850.7
+     - 20945.8
    * - header, 18 units and the replica
      - 2632.3
 

@@ -104,49 +104,47 @@ A behavioural source that switched the stimulus on time stopped the bench
 with 'timestep too small'. The bench now stacks PWL and EXP sources and
 selects the measurement with ``alterparam``.
 
-2.11 Wiring of the first drawing
---------------------------------
-The first drawing of the four-stage comparator routed its internal nets
-through the side channel on long Metal2 tracks, which added 15 to 33 fF to
-each internal node against 5 to 13 fF from the devices. The extracted view
-then needed 24 ns at 12 mV and a crest 34 mV past the tap at tt, and at
-ss_hot no crest up to 40 mV was resolved. The internal nets now stay on
-local Metal2 runs inside their row and change rows on Metal3 risers, and only
-the ports, pbias and the supplies reach the channel. Every internal node
-carries under about 8 fF of wiring.
+2.11 Wiring of the drawing
+--------------------------
+The drawing of the four-stage comparator routes its internal nets through
+the side channel on long Metal2 tracks, which adds 15 to 33 fF to each
+internal node against 5 to 13 fF from the devices. On the comparator bench's
+crest stimulus (rise in 30 ns, 50 ns decay) the extracted view needs 24 ns at
+12 mV and a crest 34 mV past the tap at tt, against 14 mV on the schematic.
+The boot workload's filtered crest is broader than that stimulus, and the
+guard and trip benches on the extracted view still calibrate with a crest
+margin of 40 to 56 mV at the corners (integration run of section 9.8).
 
-2.12 Which nodes set the speed
+2.12 Compact drawing set aside
 ------------------------------
-Removing the wiring capacitance from o1 and m2 alone took the crest excess
-at tt from 20 to 14 mV and the delay from 11.5 to 6.8 ns, while the same on
-d1 and d2, or on f1 and f2, gained 1 to 2 mV. The steering pair now sits in
-the row of the third stage, and the second and third stages are drawn as two
-fingers with a shared drain, which halves the drain junction on f1, f2, o1
-and m2.
+A compact drawing kept the internal nets on local Metal2 runs with Metal3
+risers, put the steering pair in the third stage's row, drew the second and
+third stages with shared drains and raised their tails to 7.5 and 6 uA. Every
+internal node then carried under about 8 fF of wiring, and the extracted
+view needed a crest 14 mV past the tap at tt and 18 mV at ss_hot, with 28 uA
+at tt. Removing the wiring from o1 and m2 alone had been worth 6 mV. In the
+guard, trip and core-first benches, though, the fast regenerative flip of
+the steering loop stopped most runs with 'timestep too small' (17 of 20 trip
+seeds at tt, the guard at tt and ss_cold). 10 fF more on the steering tail
+carried nine of ten seeds past their stop. The first drawing is kept until
+the flip is made robust to simulate.
 
-2.13 Wiring alone was not enough
---------------------------------
-After the layout changes the extracted view still needed 16 mV at tt and
-22 mV at ss_hot. The third stage now runs at 6 uA with a doubled mirror and
-the second at 7.5 uA on 80 kohm loads, for 14 and 18 mV. This costs 5.5 uA
-at tt (28.0 uA for the comparator).
+2.13 Spacing in the compact drawing
+-----------------------------------
+In the compact drawing a riser's via pad 0.145 um from a strip's via pad
+left a Metal2 notch under the 0.21 um space rule, and a d2 run crossed the
+d1 load's via stack (LVS short). Risers must stack on an existing pad or stay
+a full pitch away. Neighbouring runs at 0.6 um pitch coupled o1 to m2 by
+5.2 fF, so nets that swing against each other need an empty track between
+them.
 
-2.14 Spacing and coupling in the compact drawing
-------------------------------------------------
-A riser's via pad 0.145 um from a strip's via pad left a Metal2 notch under
-the 0.21 um space rule, and a d2 run crossed the d1 load's via stack (LVS
-short). Risers now stack on an existing pad or stay a full pitch away, and
-the net pads sit level with the lower of the two tracks. Neighbouring runs at
-0.6 um pitch coupled o1 to m2 by 5.2 fF, so nets that swing against each
-other now have an empty track between them.
-
-2.15 Offset over mismatch
+2.14 Offset over mismatch
 -------------------------
-On the extracted comparator at ss_hot, 20 fixed seeds of a scratch offset
-bench gave -11.6 to +9.7 mV (sigma 5.3 mV). A longer input pair raised the
-hysteresis and the crest excess. A wider pair lowered the hysteresis and the
-worst offset only by about 15 %. Neither was kept. The crest margin over the
-sign-off seeds at ss_hot shows what the offset costs.
+On the compact drawing at ss_hot, 20 fixed seeds of a scratch offset bench
+gave -11.6 to +9.7 mV (sigma 5.3 mV). A longer input pair raised the
+hysteresis and the crest excess, and a wider one lowered the hysteresis and
+the worst offset only by about 15 %. Neither was kept. The crest margin over
+the sign-off seeds at ss_hot shows what the offset costs.
 
 3 Driver and header
 ===================
@@ -531,3 +529,16 @@ SCR's latched current. The coarse trip now cuts a latch under mask, so at
 tt the bench cut its own latch and stopped in the SCR's pnp. The bench now
 ties the header's gate to 0 V and returns the footer's sense fingers to its
 drain, without the rest of the guard.
+
+9.8 Integration run
+-------------------
+The new comparator in its first drawing, the driver with the coarse trip and
+the restarting logic were first run together by ``signoff run`` of an
+integration clone, stopped after the guard, trip, load, idle, scr and part of
+the core-first benches. The guard met every row at the four corners with
+crest margins of 55.7, 42.9, 48.8 and 39.9 mV at tt, ss_cold, ss_hot and
+ff_hot. The trip bench gave a calibrated trip of 25.25, 23.46, 22.99 and
+25.71 mA at the four corners. Of the 20 seeds at tt, 17 gave 24.30 to
+25.67 mA with crest margins of 36.3 to 72.3 mV, seed 2 among them, and three
+stopped during the supply ramp (9.6). The scr bench stopped (9.7), and the
+load bench at ff_hot stopped (9.6).
