@@ -63,9 +63,9 @@ xwell    nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The latch needs the guard bench's 2 ns step limit. The logic's outputs are
-* delayed past it, because d_cosim cannot take back a step that an output
-* change cuts short.
+* A 2 ns step limit stopped the run on the DC steps after the search, and
+* 10 ns carries it. The logic's outputs are delayed past the limit, because
+* d_cosim cannot take back a step that an output change cuts short.
 .param cal_delay = 12n
 .option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 klu
 .csparam tcal_start = {tcal_start}
@@ -82,7 +82,7 @@ xwell    nwell drive  bench_well_trigger
 
 .control
 set num_threads=1
-tran 2n $&tstop
+tran 2n $&tstop 0 10n
 
 * cut of the latch, through the mask
 let missing = -1e30

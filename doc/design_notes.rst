@@ -542,3 +542,12 @@ ff_hot. The trip bench gave a calibrated trip of 25.25, 23.46, 22.99 and
 25.67 mA with crest margins of 36.3 to 72.3 mV, seed 2 among them, and three
 stopped during the supply ramp (9.6). The scr bench stopped (9.7), and the
 load bench at ff_hot stopped (9.6).
+
+9.9 Search-latch bench on the DC steps
+--------------------------------------
+With the guard bench's 2 ns step limit the search-latch bench at tt stopped
+with 'timestep too small' on the DC steps of the static trip, 57 to 59 us
+into the run, at ``reltol`` of 1e-3, 5e-4 and 1e-4, with a smaller ``gmin``,
+and with the bench SCR switched off the domain after the search. The same
+deck with a 10 ns step limit (5 ns also) ran to the end at ``reltol=1e-3``:
+stop time 75.9 ns, calibrated code 10, static trip 25.25 mA.
