@@ -13,13 +13,13 @@
 * lead later, so the logic runs for up to 7 us with the guard unpowered. The
 * one-shot then holds the header off through its power-up hold and the soft
 * release, and the logic must wait for armed. Calibration under the boot
-* workload ends by 30 us. With the workload off, the bench then holds mask
+* workload ends by 35 us. With the workload off, the bench then holds mask
 * high and takes the static trip at the calibrated code in DC steps, as the
 * trip bench does.
 .param lead       = 3u
 .param tcal_start = 2.5u
-.param tcal_check = 31.5u
-.param twork_off  = 32u
+.param tcal_check = 36u
+.param twork_off  = 36.5u
 .param tforce_on  = {twork_off + 0.2u}
 .param tcal       = {twork_off + 0.5u}
 .param tcal_back  = {tcal + 4u}

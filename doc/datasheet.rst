@@ -119,7 +119,8 @@ are those of the calibration controller.
    * - ``mask``
      - input
      - 1.2 V
-     - 1 holds the header on; the one-shot and the trip flag still run
+     - 1 holds the header on, except after a coarse trip; the one-shot and
+       the trip flag still run
    * - ``trip``
      - output
      - 1.2 V
@@ -127,8 +128,8 @@ are those of the calibration controller.
    * - ``armed``
      - output
      - 1.2 V
-     - 1 once the header is fully on (or masked on); 0 during an off-time
-       and without ``vdd``
+     - 1 once the header is fully on (or masked on); 0 from a real cut to
+       the end of its soft release, and without ``vdd``
 
 The controller's own pins are listed below. It runs from the 10 MHz chip
 clock with an asynchronous active-low reset.
@@ -709,8 +710,11 @@ after the comparator rises, stays open until ``OFFTIME`` after it falls
 (and for ``OFFTIME`` after ``vdd`` passes ``VDD_ON`` at power-up), then
 waits ``DEAD``, carries the domain up at ``RAMP``, and closes fully
 ``FINAL`` after the domain reaches 95 % of ``vdd``. Mask holds the header on
-while the one-shot and the trip flag still run. ``trip`` is the hold of
-the one-shot, and ``armed`` the final pull-down.
+while the one-shot and the trip flag still run. The footer current, delayed
+by ``COARSE_NS``, also starts the one-shot above ``COARSE_MA``, and such a
+coarse event lifts mask until the next full close. ``trip`` is the hold of
+the one-shot, and ``armed`` the final pull-down, which a trip under mask
+leaves set.
 
 8.3 Parameters
 --------------

@@ -62,7 +62,7 @@ cwire_replica  replica  0  20f
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .csparam tlatch = {tlatch}
 .csparam tcmp = {tcmp}
 .csparam tstop = {tstop}
@@ -74,7 +74,7 @@ cwire_replica  replica  0  20f
 set num_threads=1
 * A 10 ns step limit stopped with 'timestep too small' at node vdd in the
 * off-time at ff_hot. 5 ns carries every corner.
-tran 0.5n $&tstop 0 5n
+tran 0.5n $&tstop 0 3n
 let half = vsupply / 2
 let flag = vcore / 2
 let ihdr = i(vheader)

@@ -8,7 +8,9 @@ guard opens the PMOS header within tens of nanoseconds, holds it open for
 about 1 us while the 1 nF domain capacitor discharges into the SCR, and then
 recloses softly, so the domain resets itself with no host action. At boot a
 SystemVerilog controller searches the threshold code that sits just above the
-domain's own switching current.
+domain's own switching current, with the header masked on. A coarse trip on
+the unfiltered sense current, near 68 mA at tt, cuts a latch that begins
+during that search, and the controller then searches again.
 
 ```
   vdd ──┬──────────────────────────────────────────────────────────────┐
@@ -184,11 +186,13 @@ without contacts, which LVS of the OTA catches, and a header of two units a
 row in the schematic and the drawing, which the drawn_drop row catches at
 ss_hot.
 
-Two more are listed in `signoff/delis.toml`: the calibration adding one code
-to the lowest clean code instead of two, which the logic_bench row catches,
-and the one-shot's timer resistor ten times longer, which moves the
-off-time that the model takes and fails the model_repeated row. The sign-off
-run of commit 333f5b2 caught both.
+Four more are listed in `signoff/delis.toml`: the calibration adding one
+code to the lowest clean code instead of two, and a restarted search that
+keeps the bits of the abandoned one, which the logic_bench row catches; the
+one-shot's timer resistor ten times longer, which moves the off-time that
+the model takes and fails the model_repeated row; and the coarse trip's leg
+as wide as the converter's whole mirror diode, which brings the coarse trip
+down to about 28 mA and fails the coarse_trip row.
 
 ## Commands
 
@@ -207,7 +211,8 @@ The recorded runs write their figures into `build/records`:
 | target | runs |
 |---|---|
 | `make crossings` | loop, load, comparator, reclose, powerup, scr and idle once at the crossed corners |
-| `make mismatch` | 20 seeds of the trip bench at ss_hot and ff_hot |
+| `make mismatch` | 20 seeds of the trip bench at tt, ss_hot and ff_hot (`MISMATCH=ff_hot` for one corner) |
+| `make drift` | the boot workload for 100 cycles at ss_hot with the code calibrated at ss_cold, and at ff_hot with the code calibrated at tt |
 | `make reclose`, `make powerup` | the reclose and powerup benches at their corners |
 
 `doc/design_review.rst` quotes them, with the commit that made each figure.
