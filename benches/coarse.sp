@@ -19,7 +19,7 @@ coarse trip testbench: threshold, cut time and masked workload
 * the 10 mA load.
 .param quiet  = 0
 .param tmask  = 6u
-.param tmax   = 2.5n
+.param tmax   = 2n
 .param code   = {31 * (1 - quiet)}
 .param tstep  = 8u
 .param tramp  = 13u
@@ -80,8 +80,8 @@ xwork    vdd_dom vss_dom enable  bench_workload start={twork} cycles=100
 * ------------------------------------------------------------------------------
 * With the coarse trip in the driver, step limits of 3 to 5 ns stopped runs
 * with 'timestep too small' at node vdd, at the power-up hold, the cut, the
-* end of the one-shot or the release. 2.5 ns and KLU carry the bench at the
-* four corners.
+* end of the one-shot or the release. With 2.5 ns and KLU the workload run
+* still stopped at ff_hot as the workload began. 2 ns and KLU carry it.
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5 klu
 .csparam tmask = {tmask}
 .csparam tmax = {tmax}

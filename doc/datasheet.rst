@@ -534,7 +534,7 @@ driver's Miller capacitor, and the final step once the domain is near
 
 The intervals of an event at tt are listed below. The block intervals are
 those that the model bench takes from its block decks at tt on the drawn core
-and header (``signoff sim`` of the model bench at tt, commit 6ab36f5); the
+and header (``signoff sim`` of the model bench at tt, commit b3d8fca); the
 guard's own figures are from the guard bench (section 4).
 
 .. list-table::
@@ -545,13 +545,13 @@ guard's own figures are from the guard bench (section 4).
      - tt
      - source
    * - trigger to header current below 1 mA, code 9
-     - 50.0 ns
+     - 52.4 ns
      - model bench, event deck on the transistors
    * - trigger to header current below 1 mA, calibrated code
-     - 70.4 ns
+     - 74.8 ns
      - guard bench, latch_stop
    * - comparator rise to header current below 1 mA
-     - 1.7 ns
+     - 2.1 ns
      - model bench, switch deck
    * - comparator fall to the end of the hold (off-time)
      - 0.77 us
@@ -566,7 +566,7 @@ guard's own figures are from the guard bench (section 4).
      - 0.67 us
      - model bench, switch deck
    * - trigger to domain back within 5 % of its level
-     - 1.79 us
+     - 1.83 us
      - guard bench, recovery
 
 6.2 Calibration
@@ -724,7 +724,7 @@ sense path, comparator, switch and SCR decks of ``benches/model`` on the
 corner's netlist, with the drawn core and header, fits each parameter, runs
 the model, and compares its trip time with one latch event on the whole
 guard at the same corner and code 9. The defaults are its figures at tt
-(``signoff sim`` of the model bench at tt, commit 6ab36f5); the other
+(``signoff sim`` of the model bench at tt, commit b3d8fca); the other
 corners' figures are printed by the same bench.
 
 .. list-table::
@@ -768,27 +768,35 @@ corners' figures are printed by the same bench.
      - time constant of the sense path
      - sense
    * - ``CMP_OFFSET``
-     - 0 mV
+     - 1.37 mV
      - middle of the switching points less the tap
      - comparator
    * - ``CMP_HYST``
-     - 17.1 mV
+     - 12.1 mV
      - rising less falling switching point
      - comparator
    * - ``CMP_RISE``
-     - 16.0 ns
+     - 17.9 ns
      - comparator delay, rising
      - comparator
    * - ``CMP_FALL``
-     - 24.5 ns
+     - 61.7 ns
      - comparator delay, falling
      - comparator
+   * - ``COARSE_MA``
+     - 69.7 mA
+     - footer current of the coarse trip
+     - coarse
+   * - ``COARSE_NS``
+     - 67.9 ns
+     - footer current step past ``COARSE_MA`` to the one-shot
+     - coarse
    * - ``CUT``
-     - 1.7 ns
+     - 2.11 ns
      - comparator rise to header current below 1 mA
      - switch
    * - ``OFFTIME``
-     - 765 ns
+     - 771 ns
      - comparator fall to the end of the hold
      - switch
    * - ``DEAD``
@@ -836,9 +844,9 @@ corners' figures are printed by the same bench.
      - below the holding current before it lets go
      - scr
 
-At tt the model cuts the header 50.25 ns after the trigger against
-50.02 ns on the transistors (0.46 % apart; the limit is
-20 %), and clears all ten of ten repeated latch events.
+At tt the model cuts the header 52.50 ns after the trigger against
+52.35 ns on the transistors (0.28 % apart; the limit is
+20 %), and clears all ten of ten repeated latch events (the same run).
 
 8.4 Logic bench
 ---------------

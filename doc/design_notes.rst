@@ -551,3 +551,13 @@ into the run, at ``reltol`` of 1e-3, 5e-4 and 1e-4, with a smaller ``gmin``,
 and with the bench SCR switched off the domain after the search. The same
 deck with a 10 ns step limit (5 ns also) ran to the end at ``reltol=1e-3``:
 stop time 75.9 ns, calibrated code 10, static trip 25.25 mA.
+
+9.10 Stops in the clean-clone run of ed32f8a
+--------------------------------------------
+``.ci/run`` of commit ed32f8a ran every bench without a stop but three. The
+model's switch deck stopped at 14.9 us at node vdd, and now runs with KLU at
+a 3 ns step limit (model bench at tt: 0.28 % trip-time error, ten events
+cleared). The coarse bench's workload run at ff_hot stopped as the workload
+began, with KLU at 2.5 ns. 2 ns carried it, and so did 2.5 ns without KLU.
+The core-first bench with vdd 7 us late read the calibration at 31.5 us, before
+the check trial had ended at ss_cold and ss_hot, so it now reads it at 36 us.

@@ -5,9 +5,8 @@
 `timescale 1ns / 1ps
 
 // The defaults are the figures that model/run.py extracted from the block decks
-// at tt on the drawn core and header (signoff sim of the model bench at tt);
-// the model bench passes each corner's own figures instead. The two coarse trip
-// defaults are the driver's nominal design figures, not extracted.
+// at tt on the drawn core and header (signoff sim of the model bench at tt,
+// commit b3d8fca); the model bench passes each corner's own figures instead.
 module delis_model #(
     // time step
     parameter real STEP_NS               = 0.25,     // ns
@@ -28,18 +27,18 @@ module delis_model #(
     parameter real SENSE_OFFSET_V        = 0.0286,   // V at zero current
     parameter real RECLOSE_GAIN_V_PER_MA = 0.01468,  // V per mA, from the cut to the final pull-down
     parameter real RECLOSE_OFFSET_V      = 0.0219,   // V, from the cut to the final pull-down
-    parameter real CMP_OFFSET_V          = 0.0,      // V, middle of the switching points less the tap
-    parameter real CMP_HYST_V            = 0.0171,   // V, rising less falling switching point
-    parameter real COARSE_MA             = 65.0,     // mA of footer current, coarse trip threshold
+    parameter real CMP_OFFSET_V          = 0.00137,  // V, middle of the switching points less the tap
+    parameter real CMP_HYST_V            = 0.01215,  // V, rising less falling switching point
+    parameter real COARSE_MA             = 69.7,     // mA of footer current, coarse trip threshold
 
     // timing
     parameter real SENSE_DELAY_NS        = 9.2,      // ns, pure delay of the sense path
     parameter real SENSE_TAU_NS          = 55.1,     // ns, first-order time constant of the sense path
-    parameter real CMP_RISE_NS           = 16.0,     // ns, comparator delay, rising
-    parameter real CMP_FALL_NS           = 24.5,     // ns, comparator delay, falling
-    parameter real COARSE_NS             = 20.0,     // ns, footer current crossing COARSE_MA to the one-shot
-    parameter real CUT_NS                = 1.7,      // ns, comparator rise to header current below 1 mA
-    parameter real OFFTIME_NS            = 765.0,    // ns, comparator fall to the end of the hold
+    parameter real CMP_RISE_NS           = 17.9,     // ns, comparator delay, rising
+    parameter real CMP_FALL_NS           = 61.7,     // ns, comparator delay, falling
+    parameter real COARSE_NS             = 67.9,     // ns, footer current crossing COARSE_MA to the one-shot
+    parameter real CUT_NS                = 2.11,     // ns, comparator rise to header current below 1 mA
+    parameter real OFFTIME_NS            = 771.0,    // ns, comparator fall to the end of the hold
     parameter real DEAD_NS               = 230.0,    // ns, end of the hold to header conduction
     parameter real RAMP_V_PER_US         = 5.08,     // V/us, domain ramp of the soft release
     parameter real FINAL_NS              = 674.0,    // ns, domain at 95% of vdd to the final pull-down
