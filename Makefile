@@ -98,13 +98,14 @@ flow:
 # build/records, and doc/design_review.rst quotes them.
 $(RECORDS)/records.toml: signoff/delis.toml
 	mkdir -p $(RECORDS)
-	printf 'name = "records"\n' > $@
-	cat signoff/delis.toml >> $@
-	printf '\n[[bench]]\nname = "reclose"\ndeck = "benches/reclose.sp"\n' >> $@
-	printf '\n[[bench]]\nname = "powerup"\ndeck = "benches/powerup.sp"\n' >> $@
-	printf '\n[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n' >> $@
-	printf 'may_fail = ["rise_two", "fall_two", "t_up"]\n' >> $@
-	printf '\n[[bench]]\nname = "drift"\ndeck = "benches/drift.sp"\n' >> $@
+	tmp=$@.$$$$; \
+	{ printf 'name = "records"\n'; \
+	  cat signoff/delis.toml; \
+	  printf '\n[[bench]]\nname = "reclose"\ndeck = "benches/reclose.sp"\n'; \
+	  printf '\n[[bench]]\nname = "powerup"\ndeck = "benches/powerup.sp"\n'; \
+	  printf '\n[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n'; \
+	  printf 'may_fail = ["rise_two", "fall_two", "t_up"]\n'; \
+	  printf '\n[[bench]]\nname = "drift"\ndeck = "benches/drift.sp"\n'; } > $$tmp && mv $$tmp $@
 
 reclose: $(RECORDS)/records.toml
 	for corner in $(CORNERS); do \

@@ -454,10 +454,10 @@ no shifter output off its rail at any crossing.
 Mismatch of the trip
 --------------------
 
-``make mismatch`` at commit be43296 ran the trip bench with the 20 fixed
-seeds of the sign-off at ss_hot and ff_hot, on the drawn core. Every seed
-ran to the end and met the threshold row. The crest margin is the
-calibrated tap minus the boot workload's crest at the comparator input.
+The clean-clone run of commit ed32f8a ran the trip bench with the 20 fixed
+seeds of the sign-off at tt and at ss_hot, on the drawn core. Every seed ran
+to the end and met the threshold row. The crest margin is the calibrated tap
+minus the boot workload's crest at the comparator input.
 
 .. list-table::
    :header-rows: 1
@@ -467,18 +467,18 @@ calibrated tap minus the boot workload's crest at the comparator input.
      - trip at code 16 (mA)
      - calibrated code
      - crest margin (mV)
+   * - tt
+     - 24.24 to 25.67
+     - 27.28 to 40.28
+     - 5 to 14
+     - 31.9 to 72.3
    * - ss_hot
-     - 22.02 to 23.46
-     - 27.39 to 36.06
-     - 5 to 12
-     - -4.7 to 35.4
-   * - ff_hot
-     - 24.44 to 26.44
-     - 31.98 to 43.34
-     - 4 to 12
-     - -1.3 to 46.0
+     - 22.21 to 23.24
+     - 26.59 to 34.67
+     - 7 to 13
+     - 33.0 to 69.6
 
-At ss_hot the lowest seed sits 0.02 mA above the 22 mA limit. The same 20
-seeds at tt, in the sign-off run, gave 23.57 to 25.28 mA in 19 seeds, and
-seed 2 stopped in the simulator (design notes 6.8).
-
+The 20 seeds at ff_hot (``make mismatch MISMATCH=ff_hot``) were not run for
+this design. A first try ran together with ``make drift``, and the two
+targets wrote build/records/records.toml at once and left it unreadable, so
+neither ran. The file is now written to a temporary name and moved.

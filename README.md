@@ -37,109 +37,121 @@ the calibration sequence, the layout, the model's use and the limits, is
 
 ## Results
 
-The table gives the figures of `signoff run signoff/delis.toml` at commit
-333f5b2, in this checkout on 8 cores. The footer, OTA, converter, comparator
-and header simulate from their extracted layouts. The ladder, driver and
-level shifters, and the wires between the blocks, are still the schematic
-with estimated loads, so signoff labels every row of the whole guard "on the
-schematic". The model, logic and flow rows come from their own command
-benches. That run ended SIGNOFF OPEN: its only failure is one of the 20 trip
-seeds at tt, which stopped in the simulator, and it stands in
-`signoff/pending`. Both planted faults of the guard's configuration were
-caught.
+The table gives the figures of `signoff run signoff/delis.toml` in `.ci/run`
+of commit ed32f8a, in a fresh clone with an empty HOME on 8 cores. The
+footer, OTA, converter, comparator and header simulate from their extracted
+layouts. The ladder, driver and level shifters, and the wires between the
+blocks, are still the schematic with estimated loads, so signoff labels
+every row of the whole guard "on the schematic". The model, logic and flow
+rows come from their own command benches. That run ended SIGNOFF FAIL on
+three benches that stopped in the simulator or read too early: the model's
+switch deck, the coarse bench's workload run at ff_hot and the core-first
+bench with vdd 7 us late at ss_cold and ss_hot (design notes 9.10). Their
+rows, marked below, are from `signoff sim` of the fixed benches at commit
+b3d8fca and bcfaaa4 (model at tt, core-first at ss_cold and ss_hot with
+lead 7u, coarse at the four corners).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function (latch events cleared, of two) | at least 2 | 2 | 2 | 2 | 2 | met |
-| latch_stop (ns) | at most 1000 | 70.4 | 89.7 | 84.6 | 55.9 | met |
-| latch_stop_fast (ns, stretch) | at most 300 | 70.4 | 89.7 | 84.6 | 55.9 | met |
-| recovery (us) | at most 5 | 1.79 | 2.24 | 2.36 | 1.46 | met |
+| latch_stop (ns) | at most 1000 | 74.8 | 95.2 | 89.8 | 59.0 | met |
+| latch_stop_fast (ns, stretch) | at most 300 | 74.8 | 95.2 | 89.8 | 59.0 | met |
+| recovery (us) | at most 5 | 1.83 | 2.28 | 2.40 | 1.49 | met |
 | no_false_trip (openings in 100 cycles) | at most 0 | 0 | 0 | 0 | 0 | met |
 | normal_drop (mV at 10 mA) | at most 120 | 41.4 | 46.1 | 66.3 | 41.7 | met |
-| threshold (mA, calibrated) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
-| threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 23.6 to 25.3 in 19 seeds | | | | seed 2 stopped, pending |
-| threshold_uncalibrated (mA, code 16, reported) | none | 34.7 | 32.2 | 31.6 | 37.4 | reported |
-| threshold_uncalibrated_mismatch (mA, 20 seeds at tt, reported) | none | 27.9 to 38.4 in 19 seeds | | | | seed 2 stopped, listed |
-| quiescent (uA, zero load) | at most 50 | 26.1 | | | | met |
+| threshold (mA, calibrated, static) | 22 to 45 | 25.2 | 23.5 | 23.0 | 25.7 | met |
+| threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 24.24 to 25.67 | | | | met |
+| threshold_uncalibrated (mA, code 16, reported) | none | 33.7 | 31.3 | 30.6 | 36.6 | reported |
+| threshold_uncalibrated_mismatch (mA, 20 seeds at tt, reported) | none | 27.28 to 40.28 | | | | reported |
+| quiescent (uA, zero load) | at most 50 | 41.1 | | | | met |
 | scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | | met |
-| scr_latches (mA) | at least 60 | 120.3 | 99.2 | 101.6 | 141.1 | met |
+| scr_latches (mA) | at least 60 | 120.4 | 99.2 | 101.6 | 141.1 | met |
 | scr_holding (V, stretch) | 1.7 to 2.1 | 1.62 | | | | missed |
 | sense_loop_margin (deg, 2 to 45 mA) | at least 45 | 84.5 to 97.8 over all corners | | | | met |
-| model_agreement (%, trip time against the transistors) | at most 20 | 0.46 | | | | met |
-| model_repeated (events cleared by the model, of ten) | at least 10 | 10 | | | | met |
+| model_agreement (%, trip time against the transistors) | at most 20 | 0.28 (b3d8fca) | | | | met |
+| model_repeated (events cleared by the model, of ten) | at least 10 | 10 (b3d8fca) | | | | met |
 | logic_bench (failures) | at most 0 | 0 | | | | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | | met |
 | flow_routed (route violations) | at most 0 | 0 | | | | met |
-| flow_slack_slow (ns, 5% derate) | at least 0 | 0.29 | | | | met |
-| flow_slack_fast (ns, 5% derate) | at least 0 | 0.09 | | | | met |
-| recovery_busy (us, own row) | at most 5 | 1.86 | 2.27 | 2.39 | 1.49 | met |
+| flow_slack_slow (ns, 5% derate) | at least 0 | 0.33 | | | | met |
+| flow_slack_fast (ns, 5% derate) | at least 0 | 0.11 | | | | met |
+| recovery_busy (us, own row) | at most 5 | 1.87 | 2.35 | 2.47 | 1.51 | met |
 | reclose_busy (trips, own row) | at most 0 | 0 | 0 | 0 | 0 | met |
-| core_first_trip (mA, vdd_core 3 and 7 us ahead, own row) | 22 to 45 | 24.7 | 23.0 | 22.7 | 24.9 | met |
-| event_latched (mA of SCR current before the cut, own row) | at least 60 | 87.0 | 62.0 | 77.6 | 113.9 | met |
-| crest_margin (mV, own row, reported) | none | 27.3 | 14.6 | 20.4 | 11.0 | reported |
+| core_first_trip (mA, vdd_core 3 and 7 us ahead, own row) | 22 to 45 | 25.2, 25.2 | 23.5, 23.5 (7 us: bcfaaa4) | 23.0, 23.0 (7 us: bcfaaa4) | 25.7, 25.7 | met |
+| event_latched (mA of SCR current before the cut, own row) | at least 60 | 87.1 | 62.0 | 77.6 | 114.0 | met |
+| threshold_mismatch_ss_hot (mA, 20 seeds at ss_hot, own row) | 22 to 45 | | | 22.21 to 23.24 | | met |
+| crest_margin (mV, own row) | at least 27 | 55.7 | 42.8 | 48.8 | 39.9 | met |
+| crest_margin_mismatch_ss_hot (mV, 20 seeds at ss_hot, own row) | at least 27 | | | 33.0 to 69.6 | | met |
+| search_latch_stop (ns, n-well trigger 8 us into the search, own row) | at most 1000 | 75.9 | 83.2 | 82.5 | 72.2 | met |
+| search_latch_trip (mA, static trip after that calibration, own row) | 22 to 45 | 25.3 | 23.5 | 23.0 | 25.7 | met |
+| coarse_trip (mA, own row, bcfaaa4) | 50 to 90 | 68.3 | 53.9 | 55.1 | 85.1 | met |
+| coarse_cut (ns, 10 to 100 mA step under mask, own row, bcfaaa4) | at most 1000 | 62.9 | 49.1 | 58.1 | 121.5 | met |
+| coarse_quiet (cuts in 100 workload cycles under mask, own row, bcfaaa4) | at most 0 | 0 | 0 | 0 | 0 | met |
 
 The model and logic rows run once, the model with the parameters of tt; the
 flow times its slow and fast corners itself. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives these figures with their
-conditions.
+conditions. Two planted faults of the guard's configuration were caught in
+that run (one_code_margin and restart_keeps_bits). signoff refused the other
+two (long_timer and wide_coarse_leg), because their rows had no value without
+the fault in that run. On the patch, the coarse bench at tt gave
+coarse_ma = 27.7 mA (`signoff sim`), outside the coarse_trip row.
 
 ## Margins
 
 The table gives each row's worst value, where it occurs and its margin to
-the limit, from the sign-off runs of commit 333f5b2 (the guard) and be43296
-(the drawn blocks), and from `make mismatch` at commit be43296
-(`build/records/mismatch.txt`), which holds the trip bench's 20 seeds at
-ss_hot and ff_hot. Since be43296 the trip bench's measurements have moved
-into shared includes; its figures at the four corners are unchanged.
+the limit, from the same runs.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| latch_stop | at most 1000 ns | 89.7 ns | ss_cold | 910 ns |
-| recovery | at most 5 us | 2.36 us | ss_hot | 2.64 us |
-| recovery_busy | at most 5 us | 2.39 us | ss_hot | 2.61 us |
+| latch_stop | at most 1000 ns | 95.2 ns | ss_cold | 905 ns |
+| recovery | at most 5 us | 2.40 us | ss_hot | 2.60 us |
+| recovery_busy | at most 5 us | 2.47 us | ss_hot | 2.53 us |
 | no_false_trip | at most 0 | 0 | every corner | none to spare |
 | normal_drop | at most 120 mV | 66.3 mV | ss_hot | 53.7 mV |
-| threshold | 22 to 45 mA | 22.7 mA | ss_hot | 0.7 mA |
-| threshold over mismatch | 22 to 45 mA | 22.02 mA | ss_hot, seed 2 (20 seeds from 22.02 to 23.46 mA; ff_hot 24.44 to 26.44 mA) | 0.02 mA |
-| quiescent | at most 50 uA | 26.1 uA | tt | 23.9 uA |
+| threshold | 22 to 45 mA | 23.0 mA | ss_hot | 1.0 mA |
+| threshold over mismatch | 22 to 45 mA | 22.21 mA | ss_hot, seed 19 (tt seeds 24.24 to 25.67 mA) | 0.21 mA |
+| calibrated trip, design target | 24 to 40 mA | 22.21 mA | ss_hot seeds 22.21 to 23.24 mA and ss_cold 23.5 mA below 24; tt 25.2, ff_hot 25.7, tt seeds 24.24 to 25.67 | missed at ss_hot and ss_cold by up to 1.8 mA |
+| crest_margin | at least 27 mV | 39.9 mV | ff_hot | 12.9 mV |
+| crest margin over mismatch | at least 27 mV | 31.9 mV | tt, seed 18 (ss_hot seeds 33.0 to 69.6 mV) | 4.9 mV |
+| search_latch_stop | at most 1000 ns | 83.2 ns | ss_cold | 917 ns |
+| search_latch_trip | 22 to 45 mA | 23.0 mA | ss_hot | 1.0 mA |
+| coarse_trip | 50 to 90 mA | 53.9 mA | ss_cold (85.1 at ff_hot) | 3.9 mA |
+| quiescent | at most 50 uA | 41.1 uA | tt | 8.9 uA |
 | scr_latches | at least 60 mA | 99.2 mA | ss_cold | 39.2 mA |
 | event_latched | at least 60 mA | 62.0 mA | ss_cold | 2.0 mA |
 | sense_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
-| drawn_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
-| drawn_drop | at most 120 mV | 66.2 mV | ss_hot | 53.8 mV |
-| model_agreement | at most 20 % | 0.46 % | tt | 19.5 points |
-| flow_slack_slow | at least 0 ns | 0.29 ns | slow, hold | 0.29 ns |
-| flow_slack_fast | at least 0 ns | 0.09 ns | fast, hold | 0.09 ns |
-| crest margin (reported) | none | -5.6 mV | tt, seed 19 (ss_hot down to -4.7 mV, ff_hot to -1.3 mV) | |
+| model_agreement | at most 20 % | 0.28 % | tt | 19.7 points |
+| flow_slack_slow | at least 0 ns | 0.33 ns | slow, hold | 0.33 ns |
+| flow_slack_fast | at least 0 ns | 0.11 ns | fast, hold | 0.11 ns |
 
 The crest margin is the calibrated tap minus the boot workload's crest at
-the comparator input. It is negative in some seeds: the calibration keeps
-the lowest code at which the comparator does not resolve the 20 ns pulses,
-plus two, so a crest above the tap is not a trip. The guard bench, which
-counts openings in 100 workload cycles, runs at the four corners without
-mismatch.
+the comparator input. The calibrated trip misses the 24 to 40 mA design
+target (not a row of the specification) at ss_cold and ss_hot, where the
+sense gain and the ladder leave 23.0 to 23.5 mA two codes above the
+workload's crest. `make mismatch MISMATCH=ff_hot` and `make drift` in the
+same clone are recorded in `doc/design_review.rst` (section 4), where they
+ran.
 
 ## Bench times
 
-Each guard and trip run takes one thread. In the sign-off run of commit
-333f5b2, with the runs that signoff starts at once on 8 cores, the guard
-and trip benches took these times, from the writing of each run's deck to
-the last write of its log:
+Each run takes one thread. In the clean-clone run of commit ed32f8a, with
+the runs that signoff starts at once on 8 cores, the benches took these
+times, from the writing of each run's deck to the last write of its log:
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| guard (s) | 278 | 284 | 280 | 267 |
-| trip (s) | 228 | 225 | 205 | 240 |
+| guard (s) | 291 | 284 | 273 | 293 |
+| trip (s) | 252 | 237 | 203 | 232 |
+| core_first (s, lead 3 and 7 us) | 283, 277 | 263, 249 | 228, 198 | 235, 221 |
+| search_latch (s) | 281 | 266 | 253 | 303 |
+| coarse (s) | 146 | 147 | 147 | 223 |
 
-The 20 trip seeds at tt took 236 to 307 s each, and seed 2 stopped after
-53 s. The spec check took 1269 s and the whole run 22 min 41 s.
-
-`.ci/run` in a fresh clone of commit fc22cbc, with an empty HOME, took
-1329 s (22 minutes) on 8 cores, alone on the machine. It ran the project's
-six tests (all passed), ended with SIGNOFF PASS for the drawn blocks and
-SIGNOFF OPEN for the guard, whose only failure is the trip seed in
-`signoff/pending`, caught all four planted faults and exited 0. The clone
-has no shared lock beside it, so both runs printed the lock as N/A there.
+The 20 trip seeds took 201 to 329 s each at tt and 188 to 249 s at ss_hot.
+The spec check took 2099 s, and `.ci/run` took 41 min 53 s in all, which
+misses the 30 minute aim: 44 trip runs and 8 core-first runs each spend
+about two thirds of their time in the calibration under the boot workload,
+which they must simulate.
 
 ## Drawn blocks
 
@@ -151,16 +163,16 @@ cell, so the wires between blocks keep their estimated loads in
 `cells/delis.sp`. Magic extracts each footer and header finger as its own
 device, and `layout/merge_fingers.py` merges equal fingers before the
 benches run (design notes 7.1). The figures below are from
-`signoff run signoff/drawn.toml` at commit be43296, which ended SIGNOFF PASS
-with both planted faults caught.
+`signoff run signoff/drawn.toml` in the clean-clone run of commit ed32f8a,
+which ended SIGNOFF PASS with both planted faults caught.
 
 | cell | area (um2) |
 |---|---|
 | footer, 2000 fingers with 2 sense fingers at the centroid | 8371.1 |
 | OTA | 2941.2 |
 | converter | 3637.3 |
-| comparator | 3406.6 |
-| core, the four cells above | 18356.2 |
+| comparator | 5996.2 |
+| core, the four cells above | 20945.8 |
 | header unit array, 18 units and the replica | 2632.3 |
 
 The same run gives these rows of the drawn blocks.
