@@ -204,7 +204,9 @@ The corners are those of the specification:
      - bcs
 
 ``vref`` is 1.2 V at every corner. Every figure in 4.2 to 4.4 is from
-``signoff run signoff/delis.toml`` at commit 333f5b2, on transistors: the
+``signoff run signoff/delis.toml`` in the clean-clone CI run of commit
+ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot, and the coarse
+trip, from ``signoff sim`` at bcfaaa4), on transistors: the
 footer, OTA, converter, comparator and header from their extracted layouts
 (capacitance only, fingers merged), and the ladder, the driver and the level
 shifters from the schematic with estimated wire loads. signoff labels such
@@ -243,28 +245,28 @@ run at commit 27e9eb5.
      - trigger to header current below 1 mA, 10 mA load
      - at most 1000 (stretch 300)
      - ns
-     - 70.4
-     - 89.7
-     - 84.6
-     - 55.9
+     - 74.8
+     - 95.2
+     - 89.8
+     - 59.0
      - guard
    * - recovery
      - trip to domain at 95 % of vdd
      - at most 5
      - us
-     - 1.79
-     - 2.24
-     - 2.36
-     - 1.46
+     - 1.83
+     - 2.28
+     - 2.40
+     - 1.49
      - guard
    * - recovery with the workload running
      - as above, boot workload on
      - at most 5
      - us
-     - 1.86
-     - 2.27
-     - 2.39
-     - 1.49
+     - 1.87
+     - 2.35
+     - 2.47
+     - 1.51
      - guard
    * - trips after the reclose
      - reclose onto the boot workload
@@ -288,19 +290,19 @@ run at commit 27e9eb5.
      - least of three events
      - at least 60
      - mA
-     - 87.0
+     - 87.1
      - 62.0
      - 77.6
-     - 113.9
+     - 114.0
      - guard
    * - crest margin
      - calibrated tap less the workload's crest at the comparator
-     - reported
+     - at least 27
      - mV
-     - 27.3
-     - 14.6
-     - 20.4
-     - 11.0
+     - 55.7
+     - 42.8
+     - 48.8
+     - 39.9
      - guard
    * - drop
      - header and footer at 10 mA DC
@@ -312,37 +314,37 @@ run at commit 27e9eb5.
      - 41.7
      - load
    * - trip current, calibrated
-     - static, after calibration
+     - static, after calibration, header masked, DC steps of 0.25 mA
      - 22 to 45
      - mA
-     - 24.7
+     - 25.2
+     - 23.5
      - 23.0
-     - 22.7
-     - 24.9
+     - 25.7
      - trip
    * - trip current, vdd_core first
      - vdd_core and reset 3 and 7 us ahead of vdd
      - 22 to 45
      - mA
-     - 24.7
+     - 25.2
+     - 23.5
      - 23.0
-     - 22.7
-     - 24.9
+     - 25.7
      - core_first
    * - trip current, reset code 16
      - before calibration
      - reported
      - mA
-     - 34.7
-     - 32.2
-     - 31.6
-     - 37.4
+     - 33.7
+     - 31.3
+     - 30.6
+     - 36.6
      - trip
    * - quiescent current
      - zero domain load
      - at most 50
      - uA
-     - 26.1
+     - 41.1
      -
      -
      -
@@ -357,13 +359,14 @@ run at commit 27e9eb5.
      - 84.7
      - loop
 
-Over 20 fixed mismatch seeds of the trip bench at tt, 19 seeds give a
-calibrated trip of 23.57 to 25.28 mA and a crest margin of -5.6 to 40.5 mV;
-seed 2 stops in the simulator at 14.67 us, before its figure (section 9).
-At ss_hot and ff_hot the 20 seeds give 22.02 to 23.46 mA and 24.44 to
-26.44 mA (``make mismatch`` at commit be43296; the trip bench's
-measurements have since moved into shared includes, and its figures at the
-four corners are unchanged).
+Over 20 fixed mismatch seeds of the trip bench, the calibrated trip is
+24.24 to 25.67 mA at tt and 22.21 to 23.24 mA at ss_hot, and the crest
+margin 31.9 to 72.3 mV at tt and 33.0 to 69.6 mV at ss_hot. The coarse trip
+is 68.3, 53.9, 55.1 and 85.1 mA of domain current at tt, ss_cold, ss_hot and
+ff_hot (coarse bench), and cuts a 10 to 100 mA step under mask in 49 to
+121 ns. A latch triggered 8 us into the calibration search is cut in 72 to
+83 ns, and the search that follows ends with a static trip of 23.0 to
+25.7 mA over the four corners (search_latch bench).
 
 The static trip against the code, at tt, from DC sweeps of the sense path
 and of the ladder taps (``make plots``; the comparator's offset and
