@@ -424,7 +424,7 @@ conditions of the guard's figures, not properties of the guard.
      - source
    * - model trip time against the transistors, tt
      - at most 20 %
-     - 0.46 %
+     - 0.28 % (b3d8fca)
      - model bench (section 8)
    * - repeated latch events cleared by the model
      - at least 10
@@ -444,11 +444,11 @@ conditions of the guard's figures, not properties of the guard.
      - flow bench (section 7.2)
    * - worst setup or hold slack, slow, 5 % derate
      - at least 0
-     - 0.29 ns
+     - 0.33 ns
      - flow bench
    * - worst setup or hold slack, fast, 5 % derate
      - at least 0
-     - 0.09 ns
+     - 0.11 ns
      - flow bench
 
 5 Calibration sequence
@@ -638,11 +638,11 @@ flow for ihp-sg13g2 and times the routed netlist with OpenSTA at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's Liberty, with
 5 % derates.
 
-The routed block of ``signoff run`` at commit 333f5b2 has a die of
-140 x 140 um, 274 cells of which 40 are flip-flops, and 4169.5 um² of cells
-(39 % of the core). The detailed route has no violations. With one SPEF of
-typical RC read at both corners, the worst slack is the hold slack, 0.29 ns
-at the slow corner and 0.09 ns at the fast; the setup slack is 78.7 ns at
+The routed block of the clean-clone CI run of commit ed32f8a has a die of
+140 x 140 um, 345 cells of which 46 are flip-flops, and 5116.6 um² of cells
+(47.9 % of the core). The detailed route has no violations. With one SPEF of
+typical RC read at both corners, the worst slack is the hold slack, 0.33 ns
+at the slow corner and 0.11 ns at the fast; the setup slack is 78.7 ns at
 the slow corner, with a 100 ns clock.
 
 8 Model
