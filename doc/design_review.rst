@@ -482,3 +482,12 @@ The 20 seeds at ff_hot (``make mismatch MISMATCH=ff_hot``) were not run for
 this design. A first try ran together with ``make drift``, and the two
 targets wrote build/records/records.toml at once and left it unreadable, so
 neither ran. The file is now written to a temporary name and moved.
+
+Drift of the calibrated code
+----------------------------
+
+``make drift`` in the clean clone of commit ed32f8a ran the boot workload for
+100 cycles with a fixed code taken from a trip bench at another corner. The
+trip bench calibrated to code 10 at ss_cold and at tt. Code 10 at ss_hot and
+code 10 at ff_hot each gave no header opening in the 100 cycles
+(``build/records/drift.txt``).

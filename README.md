@@ -129,9 +129,12 @@ The crest margin is the calibrated tap minus the boot workload's crest at
 the comparator input. The calibrated trip misses the 24 to 40 mA design
 target (not a row of the specification) at ss_cold and ss_hot, where the
 sense gain and the ladder leave 23.0 to 23.5 mA two codes above the
-workload's crest. `make mismatch MISMATCH=ff_hot` and `make drift` in the
-same clone are recorded in `doc/design_review.rst` (section 4), where they
-ran.
+workload's crest. `make drift` in the same clone applied the code
+calibrated at ss_cold (10) at ss_hot and the code calibrated at tt (10) at
+ff_hot, and neither opened the header in 100 workload cycles
+(`doc/design_review.rst`, section 4). The 20 seeds at ff_hot of
+`make mismatch` were not run for this design and stand in
+`signoff/pending`.
 
 ## Bench times
 
