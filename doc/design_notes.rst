@@ -561,3 +561,12 @@ cleared). The coarse bench's workload run at ff_hot stopped as the workload
 began, with KLU at 2.5 ns. 2 ns carried it, and so did 2.5 ns without KLU.
 The core-first bench with vdd 7 us late read the calibration at 31.5 us, before
 the check trial had ended at ss_cold and ss_hot, so it now reads it at 36 us.
+
+9.11 Switch deck with the long timer
+------------------------------------
+In the clean-clone run of bcfaaa4 every row was met, but with the planted
+long-timer patch the model's switch deck stopped with 'timestep too small'
+at 24.4 us at node vdd, at the final pull-down after the 8.7 us off-time, so
+model_repeated had no value and the fault was not judged. The same deck on
+the patch ran at a 2 ns step limit with KLU (off-time 8.70 us, final
+pull-down 674 ns), and at 1 ns. The deck now runs at 2 ns.

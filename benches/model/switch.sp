@@ -72,9 +72,10 @@ cwire_replica  replica  0  20f
 
 .control
 set num_threads=1
-* A 10 ns step limit stopped with 'timestep too small' at node vdd in the
-* off-time at ff_hot. 5 ns carries every corner.
-tran 0.5n $&tstop 0 3n
+* Step limits of 10 ns and 3 ns stopped with 'timestep too small' at node
+* vdd, in the off-time at ff_hot and at the final pull-down with a long
+* off-time. 2 ns with KLU carries them.
+tran 0.5n $&tstop 0 2n
 let half = vsupply / 2
 let flag = vcore / 2
 let ihdr = i(vheader)
