@@ -206,9 +206,11 @@ guard.
        to -5.6 mV).
      - serious
      - A four-stage comparator with resistor-loaded preamplifiers and a
-       steered hysteresis current, redrawn compactly (design notes 2.5 to
-       2.10), so a filtered 20 ns crest a little past the tap is resolved.
-       The check trial repeats the kept code before the margin is added.
+       steered hysteresis current (design notes 2.5 to 2.10). Its drawing
+       still carries 15 to 33 fF of wiring a node, and a compact drawing
+       that resolves the crest 14 mV past the tap was set aside because
+       its flip stopped the benches (2.11, 2.12). The check trial repeats
+       the kept code before the margin is added.
      - own rows crest_margin (every corner) and
        crest_margin_mismatch_ss_hot (20 seeds); comparator bench
        (crest_excess_mv); ``make mismatch`` and ``make drift``
