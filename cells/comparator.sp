@@ -1,74 +1,62 @@
 * ------------------------------------------------------------------------------
-* comparator.sp    four-stage comparator with steered-current hysteresis
+* comparator.sp    two-stage comparator with switched-current hysteresis
 * ------------------------------------------------------------------------------
 
 .subckt comparator inp inn out vdd vss
 
 * ------------------------------------------------------------------------------
-* Bias
+* Bias, 2 uA
 * ------------------------------------------------------------------------------
-
-* 2 uA reference; every current source below mirrors the 2 um PMOS unit
 xrbias    pbias vss vss  rppd  w=0.5u l=2200u
-xbias     pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
-xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=2   ; holds pbias while the tails swing
+xbias     pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1     ; unit of every source below
+xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=2       ; holds pbias while the tails swing
 
 * ------------------------------------------------------------------------------
-* Stage 1, input pair on rhigh loads, 12 uA
+* Stage 1, input pair on rppd loads, 8 uA
 * ------------------------------------------------------------------------------
-* The loads are rhigh rather than rppd for their lower capacitance, so the
-* load nodes settle in well under a nanosecond. 6 uA in 50 kohm holds d1 and
-* d2 near 0.3 V, below the pair's drain limit with inn at the lowest tap.
-* The wells sit on the tail node, so the pair stays saturated with inn at
-* the top tap and vdd at 3.0 V.
-xtail1    tail1 pbias vdd vdd  sg13_hv_pmos  w=12u l=2u ng=4
-* Each side is 12 um in two halves of two fingers, drawn ABBA.
-xin_p_a   d1 inp tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
-xin_n_a   d2 inn tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
-xin_n_b   d2 inn tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
-xin_p_b   d1 inp tail1 tail1  sg13_hv_pmos  w=6u l=0.5u ng=2
-xload1    d1 vss vss  rhigh  w=0.5u l=18.4u
-xload2    d2 vss vss  rhigh  w=0.5u l=18.4u
+* The wells sit on tail1, so the pair has no body effect and stays saturated
+* with the inputs at 1.2 V and vdd at 3.0 V.
+xtail1    tail1 pbias vdd vdd  sg13_hv_pmos  w=8u l=2u ng=4
+xin_p_a   d1 inp tail1 tail1  sg13_hv_pmos  w=4u l=0.5u ng=2   ; 8 um a side, drawn ABBA
+xin_n_a   d2 inn tail1 tail1  sg13_hv_pmos  w=4u l=0.5u ng=2
+xin_n_b   d2 inn tail1 tail1  sg13_hv_pmos  w=4u l=0.5u ng=2
+xin_p_b   d1 inp tail1 tail1  sg13_hv_pmos  w=4u l=0.5u ng=2
+xload1    d1 vss vss  rppd  w=0.5u l=168u                       ; d1 and d2 near 0.35 V, saturated down to the 0.05 V tap
+xload2    d2 vss vss  rppd  w=0.5u l=168u
 
 * ------------------------------------------------------------------------------
 * Hysteresis
 * ------------------------------------------------------------------------------
-* About 0.37 uA is steered into d1 while o1 is below m2 and into d2 once it
-* is above, which moves the switching point by Ih/gm of the pair, about
-* 4.5 mV each way. The steering pair reads o1 rather than out, so the loop
-* closes before the output stage. Steered from out, it left runt pulses.
-* The 1 um length is deliberate: with 0.4 um the tail node hs is so light
-* that ngspice stops on a vanishing time step at the flip.
-xhyst     hs pbias vdd vdd  sg13_hv_pmos  w=0.5u l=3u ng=1
-xsteer1   d1 o1 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
-xsteer2   d2 m2 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
+* Once o1 has fallen about a threshold below vdd, xsteer feeds about 1.2 uA
+* into d2, which holds the tripped state until inp is about 18 mV below inn.
+* Idle, the switch is off, so the rising switching point stays at the tap
+* and the whole hysteresis lies below it. The 1 um length keeps hs heavy
+* enough for ngspice at the flip.
+xhyst     hs pbias vdd vdd  sg13_hv_pmos  w=1.8u l=3u ng=1
+xsteer    d2 o1 hs vdd  sg13_hv_pmos  w=0.5u l=1u ng=1
 
 * ------------------------------------------------------------------------------
-* Stage 2, second pair on rhigh loads, 5 uA
+* Stage 2, pair with mirror loads, 5 uA
 * ------------------------------------------------------------------------------
+* na pulls o1 down through one mirror and nb pulls it up through two, so o1
+* swings from rail to rail. The mirrors are short for a light o1, which
+* resolves the crest faster than 1 um devices.
 xtail2    tail2 pbias vdd vdd  sg13_hv_pmos  w=5u l=2u ng=2
-xin2_p    f1 d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin2_n    f2 d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
-xload3    f1 vss vss  rhigh  w=0.5u l=44u              ; 120 kohm, f1 and f2 near 0.3 V
-xload4    f2 vss vss  rhigh  w=0.5u l=44u
+xin2_a    na d1 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xin2_b    nb d2 tail2 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
+xdiode_a  na na vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xdiode_b  nb nb vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xpull_n   o1 na vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xcross    pc nb vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
+xdiode_p  pc pc vdd vdd  sg13_hv_pmos  w=2u l=0.5u ng=1
+xpull_p   o1 pc vdd vdd  sg13_hv_pmos  w=2u l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
-* Stage 3, pair with a mirror load, 3 uA
+* Output inverter
 * ------------------------------------------------------------------------------
-xtail3    tail3 pbias vdd vdd  sg13_hv_pmos  w=3u l=2u ng=1
-xin3_b    o1 f1 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
-xin3_a    m2 f2 tail3 vdd  sg13_hv_pmos  w=4u l=0.5u ng=1
-xmirror1  m2 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
-xmirror2  o1 m2 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
-
-* ------------------------------------------------------------------------------
-* Stage 4 and output inverter
-* ------------------------------------------------------------------------------
-* The 2 uA pull-up recharges o2 slowly after a crest, which stretches the
-* cmp pulse that the driver's one-shot must catch.
-xgain     o2 o1 vss vss  sg13_hv_nmos  w=1u l=0.5u ng=1
-xsource   o2 pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
-xinv_n    out o2 vss vss  sg13_hv_nmos  w=0.5u l=0.45u ng=1
-xinv_p    out o2 vdd vdd  sg13_hv_pmos  w=2u l=0.4u ng=1
+* The weak NMOS puts the switching point near 2 V, so o1 falls less far
+* before cmp rises.
+xinv_n    out o1 vss vss  sg13_hv_nmos  w=0.5u l=1.5u ng=1
+xinv_p    out o1 vdd vdd  sg13_hv_pmos  w=2u l=0.4u ng=1
 
 .ends comparator
