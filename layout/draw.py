@@ -789,89 +789,75 @@ def draw_converter(path):
     return drawing
 
 
-def load_resistor(drawing, x, y, length):
-    """One rhigh segment 0.5 um wide with its body from y; returns the bottom and top pad centres."""
-    shapes = drawing.pcell_at("rhigh", x, y, w="0.5u", l=f"{length:g}u", b=0)
-    pads = sorted(shapes["metal1"], key=lambda found: found.bottom)
-    return pads[0].center(), pads[-1].center()
-
-
 def draw_comparator(path):
     drawing = Drawing("comparator")
-    channel = Channel(drawing, 0.3, ["inp", "inn", "out", "vdd", "vss", "pbias", "tail1", "d1", "d2", "hs",
-                                     "tail2", "f1", "f2", "tail3", "o1", "m2", "o2"])
+    channel = Channel(drawing, 0.3, ["inp", "inn", "out", "vdd", "vss", "pbias", "tail1", "tail2", "hs",
+                                     "pc", "nb", "na", "d2", "d1", "o1"])
     ring_left = channel.right + 1.5
     inside = ring_left + RING + RING_GAP
 
-    # mirror, gain stage and inverter NMOS
+    # inverter NMOS and stage 2 mirrors
+    # The o1 and out devices come first, so their tracks to the channel are
+    # the shortest, and vss runs between the o1 and out tracks, because out
+    # swings against o1 and coupling between them slows the flip.
     loads = Row(drawing, inside)
-    loads.add("nmos", 1, 0.5, 1, "m2", "m2", "vss")
-    loads.add("nmos", 1, 0.5, 1, "vss", "m2", "o1")
-    loads.add("nmos", 1, 0.5, 1, "o2", "o1", "vss")
-    loads.add("nmos", 0.5, 0.45, 1, "vss", "o2", "out")
-    loads.draw(RING + RING_CLEAR + loads.depth())
+    loads.add("nmos", 0.5, 1.5, 1, "out", "o1", "vss")
+    loads.add("nmos", 1, 0.5, 1, "vss", "na", "o1")
+    loads.add("nmos", 1, 0.5, 1, "na", "na", "vss")
+    loads.add("nmos", 1, 0.5, 1, "vss", "nb", "nb")
+    loads.add("nmos", 1, 0.5, 1, "pc", "nb", "vss")
+    order = ["na", "o1", "vss", "out", "nb", "pc"]
+    loads.draw(RING + RING_CLEAR + loads.depth(order), order)
     nmos = region(drawing, channel, [loads], "ptap", "vss", ring_left)
+
+    # inverter PMOS, PMOS mirror, steering switch and stage 2 pair
+    # They sit next to the NMOS row, so na, nb, pc and o1 stay short.
+    pairs = Row(drawing, inside)
+    pairs.add("pmos", 2, 0.4, 1, "out", "o1", "vdd")
+    pairs.add("pmos", 2, 0.5, 1, "vdd", "pc", "o1")
+    pairs.add("pmos", 0.5, 1, 1, "hs", "o1", "d2")
+    pairs.add("pmos", 2, 0.5, 1, "pc", "pc", "vdd")
+    pairs.add("pmos", 4, 0.5, 1, "na", "d1", "tail2")
+    pairs.add("pmos", 4, 0.5, 1, "tail2", "d2", "nb")
+    order = ["pc", "na", "nb", "tail2", "d2", "hs", "o1", "vdd", "out"]
+    pairs.draw(nmos.top + 1.0 + WELL_EDGE + RING + RING_CLEAR + pairs.depth(order), order)
+
+    # bias and current sources
+    sources = Row(drawing, inside)
+    sources.add("pmos", 2, 2, 1, "vdd", "pbias", "pbias")
+    sources.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
+    sources.add("pmos", 2, 2, 4, "vdd", "pbias", "tail1")
+    sources.add("pmos", 2.5, 2, 2, "vdd", "pbias", "tail2")
+    sources.add("pmos", 1.8, 3, 1, "vdd", "pbias", "hs")
+    sources.draw(pairs.top + PITCH + sources.depth())
+    pmos = region(drawing, channel, [pairs, sources], "ntap", "vdd", ring_left)
 
     # input pair, ABBA
     # The pair's bodies are on tail1, so it has an n-well of its own inside an
     # ntap ring tied to tail1.
     pair = Row(drawing, inside)
-    pair.add("pmos", 3, 0.5, 2, "tail1", "inp", "d1")
-    pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
-    pair.add("pmos", 3, 0.5, 2, "tail1", "inn", "d2")
-    pair.add("pmos", 3, 0.5, 2, "tail1", "inp", "d1")
-    pair.draw(nmos.top + 1.0 + WELL_EDGE + RING + RING_CLEAR + pair.depth())
+    pair.add("pmos", 2, 0.5, 2, "tail1", "inp", "d1")
+    pair.add("pmos", 2, 0.5, 2, "tail1", "inn", "d2")
+    pair.add("pmos", 2, 0.5, 2, "tail1", "inn", "d2")
+    pair.add("pmos", 2, 0.5, 2, "tail1", "inp", "d1")
+    pair.draw(pmos.top + 2 * WELL_EDGE + WELL_SPACE + RING + RING_CLEAR + pair.depth())
     well = region(drawing, channel, [pair], "ntap", "tail1", ring_left)
 
-    # bias, current sources and inverter PMOS
-    sources = Row(drawing, inside)
-    sources.add("pmos", 2, 2, 1, "vdd", "pbias", "pbias")
-    sources.add("pmos", 2, 2, 2, "vdd", "pbias", "vdd")
-    sources.add("pmos", 3, 2, 4, "vdd", "pbias", "tail1")
-    sources.add("pmos", 2.5, 2, 2, "vdd", "pbias", "tail2")
-    sources.add("pmos", 3, 2, 1, "vdd", "pbias", "tail3")
-    sources.add("pmos", 0.5, 3, 1, "vdd", "pbias", "hs")
-    sources.add("pmos", 2, 2, 1, "vdd", "pbias", "o2")
-    sources.add("pmos", 2, 0.4, 1, "vdd", "o2", "out")
-    sources.draw(well.top + 2 * WELL_EDGE + WELL_SPACE + RING + RING_CLEAR + sources.depth())
-
-    # steering, second and third pairs
-    pairs = Row(drawing, inside)
-    pairs.add("pmos", 0.5, 1, 1, "hs", "o1", "d1")
-    pairs.add("pmos", 0.5, 1, 1, "hs", "m2", "d2")
-    pairs.add("pmos", 4, 0.5, 1, "tail2", "d2", "f1")
-    pairs.add("pmos", 4, 0.5, 1, "tail2", "d1", "f2")
-    pairs.add("pmos", 4, 0.5, 1, "tail3", "f1", "o1")
-    pairs.add("pmos", 4, 0.5, 1, "tail3", "f2", "m2")
-    pairs.draw(sources.top + PITCH + pairs.depth())
-    pmos = region(drawing, channel, [sources, pairs], "ntap", "vdd", ring_left)
-
-    # load resistors, rhigh
-    # Each load is two segments joined at the top, so both ends sit just
-    # above the PMOS ring and the d and f columns stay short. One cover of
-    # implants and blocks spans both segments, because the gap between them
-    # breaks their space rules. The vss ends meet on a Metal2 line below the
-    # pads, and each net end runs left on a line of its own above them,
-    # higher for the loads further right.
-    floor = pmos.top + WELL_EDGE + 1.5
+    # load resistors, 168 um in seven segments
+    # An odd count puts the d1 and d2 ends at the bottom, next to the pair,
+    # and the vss ends at the top. The d2 end drops lower than the d1 end so
+    # that their Metal2 runs to the channel do not meet.
+    floor = well.top + WELL_EDGE + 1.5
     x = ring_left
-    ground = floor - 1.0
-    for index, (net, length) in enumerate((("d1", 9.2), ("d2", 9.2), ("f1", 22.0), ("f2", 22.0))):
-        net_end, net_top = load_resistor(drawing, x, floor, length)
-        vss_end, vss_top = load_resistor(drawing, x + 1.0, floor, length)
-        for layer in ("psd", "nsd"):
-            drawing.box(layer, x - 0.18, floor - 0.61, x + 1.68, floor + length + 0.61)
-        drawing.box("extblock", x - 0.2, floor - 0.61, x + 1.7, floor + length + 0.61)
-        drawing.box("salblock", x - 0.2, floor, x + 1.7, floor + length)
-        drawing.box("metal1", net_top.x - 0.23, net_top.y - 0.2, vss_top.x + 0.23, net_top.y + 0.2)
-        via(drawing, 0, vss_end.x, vss_end.y)
-        drawing.box("metal2", vss_end.x - TRACK / 2, ground, vss_end.x + TRACK / 2, vss_end.y)
-        height = net_end.y + 0.9 + PITCH * index
-        via(drawing, 0, net_end.x, net_end.y)
-        drawing.box("metal2", net_end.x - TRACK / 2, net_end.y, net_end.x + TRACK / 2, height)
-        channel.tap(net, height, net_end.x)
-        x += 2.5
-    channel.tap("vss", ground, vss_end.x)
+    for index, net in enumerate(("d1", "d2")):
+        ground, end, right = resistor(drawing, x, floor, 0.5, [24.0] * 7)
+        height = floor - 1.0 - PITCH * index
+        via(drawing, 0, end.x, end.y)
+        drawing.box("metal2", end.x - TRACK / 2, height, end.x + TRACK / 2, end.y)
+        channel.tap(net, height, end.x)
+        via(drawing, 0, ground.x, ground.y)
+        x = right + 1.5
+    channel.tap("vss", ground.y, ground.x)
 
     # bias resistor, 2200 um in 50 segments
     length = 44.0
