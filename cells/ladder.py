@@ -21,19 +21,20 @@ HEAD = """\
 * Resistor string
 * ------------------------------------------------------------------------------
 * rppd at w = 0.5 um is 507.8 ohm per um of length plus 140 ohm of heads, so
-* l = 27.0 um gives the 13.85 kohm unit of 27.7 mV at about 2 uA from 1.2 V.
+* l = 35.17 um gives the 18 kohm unit of 36 mV at 2 uA from 1.2 V. The string
+* spans almost all of vref, so a code is as large as it can be.
 
-* top padding, 50 kohm down to tap 31
-xrtop     vref   tap31  vss  rppd  w=0.5u  l=98.19u
+* top padding, 17 kohm down to tap 31
+xrtop     vref   tap31  vss  rppd  w=0.5u  l=33.20u
 
-* units, tap k = 0.24 V + k * 27.7 mV
+* units, tap k = 0.05 V + k * 36 mV
 """
 
 DECODER = """
 * ------------------------------------------------------------------------------
 * Tree decoder
 * ------------------------------------------------------------------------------
-* Single NMOS switches at minimum size. Tap 31 (1.10 V) still has about 0.8 V
+* Single NMOS switches at minimum size. Tap 31 (1.17 V) still has about 0.7 V
 * of overdrive with 3.0 V gates at -40 C, and small gates keep the load on
 * each select line near 16 fF.
 """
@@ -61,9 +62,9 @@ def netlist():
 
     # string
     for k in range(UNITS - 1, 0, -1):
-        lines.append(f"{'xrunit' + str(k):<9} {'tap' + str(k):<6} {'tap' + str(k - 1):<6} vss  rppd  w=0.5u  l=27.0u\n")
-    lines.append("\n* bottom padding, 120 kohm from tap 0\n")
-    lines.append("xrbottom  tap0   vss    vss  rppd  w=0.5u  l=236.04u\n")
+        lines.append(f"{'xrunit' + str(k):<9} {'tap' + str(k):<6} {'tap' + str(k - 1):<6} vss  rppd  w=0.5u  l=35.17u\n")
+    lines.append("\n* bottom padding, 25 kohm from tap 0\n")
+    lines.append("xrbottom  tap0   vss    vss  rppd  w=0.5u  l=48.96u\n")
 
     # decoder
     lines.append(DECODER)

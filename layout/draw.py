@@ -752,14 +752,15 @@ def draw_converter(path):
     channel = Channel(drawing, 0.3, ["isense", "vsense", "reclose", "vdd", "vss", "iv", "shunt"])
     left = channel.right + 1.5
 
-    # shunt and current-to-voltage resistors, 2 um wide in 25.5 um segments
-    first, last, right = resistor(drawing, left, 0.0, 2.0, [25.5] * 18)
+    # shunt and current-to-voltage resistors, 2 um wide in 19.125 um segments
+    # Even counts put both ends of each at its top.
+    first, last, right = resistor(drawing, left, 0.0, 2.0, [19.125] * 12)
     resistor_taps(drawing, channel, first, last, "shunt", "vss")
-    first, last, _ = resistor(drawing, right + 1.0, 0.0, 2.0, [25.5] * 6)
+    first, last, _ = resistor(drawing, right + 1.0, 0.0, 2.0, [19.125] * 4)
     floor = resistor_taps(drawing, channel, first, last, "iv", "vss", 1.8) + 1.0
 
     # filter resistor, 1 um wide in 19.25 um segments
-    first, last, right = resistor(drawing, left, floor + 0.61, 1.0, [19.25] * 4)
+    first, last, right = resistor(drawing, left, floor + 0.61, 1.0, [19.25] * 6)
     ring_left = right + 2.0
     inside = ring_left + RING + RING_GAP
 
