@@ -570,3 +570,30 @@ at 24.4 us at node vdd, at the final pull-down after the 8.7 us off-time, so
 model_repeated had no value and the fault was not judged. The same deck on
 the patch ran at a 2 ns step limit with KLU (off-time 8.70 us, final
 pull-down 674 ns), and at 1 ns. The deck now runs at 2 ns.
+
+10 Threshold chain
+==================
+
+10.1 Calibrated trip on its floor
+---------------------------------
+The calibration keeps the lowest code whose tap the workload's crest does
+not trip, less the comparator's crest excess e, and adds two codes. The
+calibrated tap therefore lies between crest + 2s - e and crest + 3s - e,
+where s is the code step, and the static trip is that tap over the sense
+gain G. With s = 27.7 mV and G = 22.5 mV/mA at ss_hot, the two codes were
+2.46 mA less e/G, so even a comparator with no excess could not lift the
+trip from a crest of 20.8 mA to 24 mA. A larger s in volts was not
+available, because the ladder already spanned 0.24 to 1.10 V of the 1.2 V
+reference. The fix raises the code step in milliamperes instead: the
+converter's gain is halved to 10 mV/mA (riv 10 kohm, rfilter 30 kohm, so the
+filter stays at 40 kohm into 1 pF), and the string now spans 0.05 to 1.166 V
+in 36 mV codes, about 3.6 mA of domain current. Two codes are then 6.4 mA
+at ss_hot, so the trip sits 4 to 5 mA above the crest for e up to 20 mV,
+and three codes less the excess stay below 40 mA at ff_hot.
+
+In ``signoff sim`` of the trip bench at tt at commit b869606, with the
+four-stage comparator still in place, the calibration ended at code 7 (tap
+0.304 V) with the crest at 0.232 V, a crest margin of 71.4 mV and a static
+trip of 29.73 mA. The 20 seeds gave 28.46 to 31.91 mA at codes 5 to 9. The
+trip moves much less than the code, because an offset in the sense path
+moves the crest and the trip alike.
