@@ -20,6 +20,7 @@ module calibration (
     // -------------------------------------------------------------------------
 
     localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] FALLBACK_CODE = 5'd10;
     localparam logic [4:0] MAX_CODE      = 5'd31;
     localparam logic [6:0] SETTLE_MIN    = 7'd16;
     localparam logic [6:0] SETTLE_LIMIT  = 7'd30;
@@ -222,7 +223,7 @@ module calibration (
                     if (search_again) begin
                         if (restarts == MAX_RESTARTS) begin
                             failed <= 1'b1;
-                            code   <= MAX_CODE;
+                            code   <= FALLBACK_CODE;
                             state  <= RELEASE;
                         end else begin
                             restarts <= restarts + 2'd1;
@@ -242,13 +243,9 @@ module calibration (
                             bit_index <= bit_index - 3'd1;
                             code      <= kept_next | (bit_mask >> 1);
                             state     <= SETTLE;
-                        end else if (!(any_trip | tripped)) begin
+                        end else if (!(any_trip | tripped) || kept_next == MAX_CODE) begin
                             failed <= 1'b1;
-                            code   <= RESET_CODE;
-                            state  <= RELEASE;
-                        end else if (kept_next == MAX_CODE) begin
-                            failed <= 1'b1;
-                            code   <= MAX_CODE;
+                            code   <= FALLBACK_CODE;
                             state  <= RELEASE;
                         end else begin
                             check_trial <= 1'b1;
@@ -264,6 +261,7 @@ module calibration (
                         count <= 7'd0;
                         if (restarts == MAX_RESTARTS) begin
                             failed <= 1'b1;
+                            code   <= FALLBACK_CODE;
                             state  <= RELEASE;
                         end else begin
                             restarts <= restarts + 2'd1;
@@ -272,17 +270,22 @@ module calibration (
                     end else if (count + 7'd1 == RECOVER_LIMIT) begin
                         count  <= 7'd0;
                         failed <= 1'b1;
+                        code   <= FALLBACK_CODE;
                         state  <= RELEASE;
                     end else begin
                         count <= count + 7'd1;
                     end
                 end
 
-                // Mask falls only while the one-shot is idle. A code 31 that
-                // trips on every pulse never lets it idle, so the wait is
-                // bounded like a settle and the guard is armed regardless.
+                // Mask falls only while the one-shot is idle. A failure exit
+                // can lower the code, and the quiet count has not yet seen the
+                // workload against it, so that exit settles like a trial
+                // first. A fallback code that trips on every pulse never lets
+                // the one-shot idle, so the wait is bounded like a settle and
+                // the guard is armed regardless.
                 RELEASE: begin
-                    if (quiet_done || count + 7'd1 == SETTLE_LIMIT) begin
+                    if ((quiet_done && (!failed || count + 7'd1 >= SETTLE_MIN))
+                            || count + 7'd1 == SETTLE_LIMIT) begin
                         mask  <= 1'b0;
                         done  <= 1'b1;
                         fail  <= failed;

@@ -28,7 +28,8 @@ module calibration_model_tb;
     localparam real    CUT_MA        = 1.0;
     localparam real    STOP_MAX_NS   = 1000.0;
 
-    localparam logic [4:0] RESET_CODE = 5'd16;
+    localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] FALLBACK_CODE = 5'd10;
 
     `include "calibration_expect.svh"
 

@@ -29,8 +29,10 @@ module calibration_tb;
     localparam int  LATE_CYCLE      = 22;       // latch start in a watch, or in the settle of a trip
     localparam int  CHECK_TRIAL     = 5;        // trials 0 to 4 search, then check and final
     localparam int  FINAL_TRIAL     = 6;
+    localparam int  SETTLE_CYCLES   = 16;       // least settle at a code before mask falls
 
-    localparam logic [4:0] RESET_CODE = 5'd16;
+    localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] FALLBACK_CODE = 5'd10;
 
     `include "calibration_expect.svh"
 
@@ -261,6 +263,13 @@ module calibration_tb;
     integer unknown_outputs = 0;
     logic   mask_fall_seen;
     logic   mask_fall_busy;
+    logic   mask_fall_unsettled;
+    real    last_code_change;
+
+    // A code lower than the one before can trip on a workload that the quiet
+    // trip flag has not seen yet, so mask must stay up for a settle at the
+    // code in force.
+    always @(code) last_code_change = $realtime;
 
     // every output bit at every clock edge, reset included
     always @(posedge clk or negedge clk) begin
@@ -289,6 +298,8 @@ module calibration_tb;
             mask_fall_seen = 1'b1;
             if (trip || $realtime - last_trip_fall < TRIP_LOW_FLOOR)
                 mask_fall_busy = 1'b1;
+            if ($realtime - last_code_change < SETTLE_CYCLES * CLOCK_PERIOD)
+                mask_fall_unsettled = 1'b1;
         end
     end
 
@@ -371,6 +382,7 @@ module calibration_tb;
         onset_pulses   = onset;
         mask_fall_seen = 1'b0;
         mask_fall_busy = 1'b0;
+        mask_fall_unsettled = 1'b0;
         mask_before_armed = 1'b0;
         errors_before  = failures;
 
@@ -389,10 +401,10 @@ module calibration_tb;
         elapsed = $realtime - start_time;
         limit   = searches * TIME_LIMIT + (searches - 1) * RECOVER_TIME;
 
-        // A code 31 that trips on every pulse never lets the one-shot idle,
-        // so only that exit may unmask while the trip flag is high.
-        busy_allowed = expected_fail && expected_code == 31 && workload
-                       && peak > threshold_ma(5'd31);
+        // A fallback code that trips on every pulse never lets the one-shot
+        // idle, so only that exit may unmask while the trip flag is high.
+        busy_allowed = expected_fail && expected_code == FALLBACK_CODE && workload
+                       && present_peak_ma() > threshold_ma(FALLBACK_CODE);
 
         check(name, done === 1'b1, "done never rose");
         check(name, fail === expected_fail,
@@ -402,6 +414,7 @@ module calibration_tb;
         check(name, mask === 1'b0, "mask still set");
         check(name, mask_fall_seen || (expected_fail && !workload), "mask never rose and fell");
         check(name, !mask_fall_busy || busy_allowed, "mask fell while the one-shot ran");
+        check(name, !mask_fall_unsettled, "mask fell before a settle at the code in force");
         check(name, !mask_before_armed, "mask rose before the guard was armed");
         check(name, search_index == searches,
               $sformatf("%0d searches, expected %0d", search_index, searches));
@@ -461,7 +474,7 @@ module calibration_tb;
     endtask
 
     // A latch in one search costs one restart, and a latch in every search
-    // ends with fail set and code 31.
+    // ends with fail set and the fallback code.
     task automatic calibrate_latch(input string name, input real peak, input real step,
                                    input integer trial, input integer cycle,
                                    input logic every_search);
@@ -474,7 +487,7 @@ module calibration_tb;
         lowest      = lowest_clean_code();
         expected_result(lowest, expected_code, expected_fail);
         if (every_search) begin
-            expected_code = 31;
+            expected_code = FALLBACK_CODE;
             expected_fail = 1'b1;
         end
 
@@ -501,7 +514,7 @@ module calibration_tb;
         expected_result(lowest, expected_code, expected_fail);
         searches = !glitch_restarts(trial, lowest) ? 1 : every_search ? 3 : 2;
         if (searches == 3) begin
-            expected_code = 31;
+            expected_code = FALLBACK_CODE;
             expected_fail = 1'b1;
         end
 
@@ -551,20 +564,21 @@ module calibration_tb;
         // workload absent
         foreach (steps[index])
             calibrate("no trip at any code", 24.0, steps[index], OFF_NOMINAL, 1'b0, 1'b0,
-                      0.0, 0, RESET_CODE, 1'b1, 1);
+                      0.0, 0, FALLBACK_CODE, 1'b1, 1);
 
         // workload above every threshold
         foreach (steps[index])
             calibrate("every code trips", 90.0, steps[index], OFF_NOMINAL, 1'b1, 1'b0,
-                      0.0, 0, 31, 1'b1, 1);
+                      0.0, 0, FALLBACK_CODE, 1'b1, 1);
         calibrate("every code trips long off-time", 90.0, 1.39, OFF_MAXIMUM, 1'b1, 1'b0,
-                  0.0, 0, 31, 1'b1, 1);
+                  0.0, 0, FALLBACK_CODE, 1'b1, 1);
 
         // Final trial trips after the workload grows. It does so in every
         // search, so the third search ends with fail set.
-        calibrate("final trial trips", 24.0, 1.39, OFF_NOMINAL, 1'b1, 1'b0, 10.0, 0, 31, 1'b1, 3);
+        calibrate("final trial trips", 24.0, 1.39, OFF_NOMINAL, 1'b1, 1'b0, 10.0, 0,
+                  FALLBACK_CODE, 1'b1, 3);
         calibrate("final trial trips long off-time", 24.0, 1.98, OFF_MAXIMUM, 1'b1, 1'b0,
-                  10.0, 0, 31, 1'b1, 3);
+                  10.0, 0, FALLBACK_CODE, 1'b1, 3);
 
         // trip that needs several pulses at a code
         foreach (steps[index])
@@ -610,7 +624,7 @@ module calibration_tb;
         latch_cycle = EARLY_CYCLE;
         foreach (steps[index])
             calibrate("armed never returns", 24.0, steps[index], OFF_NOMINAL, 1'b1, 1'b0,
-                      0.0, 0, 31, 1'b1, 1);
+                      0.0, 0, FALLBACK_CODE, 1'b1, 1);
         armed_stuck = 1'b0;
         latch_trial = -1;
 
