@@ -17,6 +17,7 @@ module calibration_model_tb;
     localparam real    SUPPLY        = 3.3;
     localparam real    SUPPLY_RAMP   = 2000.0;    // 0 to 3.3 V
     localparam real    LOAD_MA       = 10.0;
+    localparam real    GROWN_MA      = 45.0;      // DC load of a final trial that trips
     localparam integer DONE_CYCLES   = 300;       // 30 us from armed, one search
     localparam integer RECOVER_CYCLES = 100;      // bounded wait for armed after a latch
     localparam integer ARMED_CYCLES  = 200;       // 20 us from vdd
@@ -27,6 +28,7 @@ module calibration_model_tb;
     localparam real    SAMPLE_NS     = 0.25;
     localparam real    CUT_MA        = 1.0;
     localparam real    STOP_MAX_NS   = 1000.0;
+    localparam integer MAX_RESTARTS  = 2;
 
     localparam logic [4:0] RESET_CODE    = 5'd16;
     localparam logic [4:0] FALLBACK_CODE = 5'd10;
@@ -58,6 +60,9 @@ module calibration_model_tb;
     logic pulses_wanted;
     logic glitch_wanted;
     logic scr_trigger;
+    logic grow_wanted;
+    logic grown;
+    real  base_load_ma;
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
 
@@ -65,7 +70,7 @@ module calibration_model_tb;
     // pulse of the logic's first watch window.
     always @(posedge clk) begin
         #(PULSE_OFFSET);
-        if (workload_on) begin
+        if (workload_on && !grown) begin
             workload_ma = pulse_ma;
             if (glitch_wanted && logic_under_test.state == logic_under_test.WATCH) begin
                 glitch_wanted = 1'b0;
@@ -96,6 +101,14 @@ module calibration_model_tb;
         .done  (done),
         .fail  (fail)
     );
+
+    // A workload that grows in every final trial draws GROWN_MA of DC in place
+    // of the pulses. It stays below the coarse trip, so the final trial trips
+    // on the fine threshold and not through a cut.
+    assign grown = grow_wanted && logic_under_test.final_trial && !done;
+
+    always @(grown or base_load_ma)
+        load_ma = grown ? GROWN_MA : base_load_ma;
 
     // Without vdd_core the level shifters fall into the reset pattern.
     assign model_code = core_on ? code : RESET_CODE;
@@ -218,6 +231,22 @@ module calibration_model_tb;
         if (counting)
             late_trips = late_trips + 1;
 
+    // cuts during the search
+    logic cut_in_search;
+
+    always @(negedge armed)
+        if (rst_n === 1'b1 && done === 1'b0)
+            cut_in_search = 1'b1;
+
+    // cycles since the latest search start
+    integer search_cycle;
+
+    always @(negedge clk)
+        if (logic_under_test.state == logic_under_test.START)
+            search_cycle = 0;
+        else
+            search_cycle = search_cycle + 1;
+
     // -------------------------------------------------------------------------
     // Latch event
     // -------------------------------------------------------------------------
@@ -287,22 +316,32 @@ module calibration_model_tb;
 
     // A latch is triggered latch_cycle cycles after the guard is armed, and a
     // glitch widens one pulse in the first watch. Each costs one search.
+    // With latch_every_search the latch comes latch_cycle cycles into every
+    // search, and with grow_wanted every final trial trips. Either ends with
+    // fail set and the fallback code once the restarts run out.
+    logic latch_every_search;
+
     task automatic calibrate(input string name, input real pulse, input real load,
                              input logic pulses, input real vdd_lead, input integer latch_cycle,
                              input logic glitch);
-        integer lowest, expected_code, errors_before, cycles, limit, restarts;
-        logic   expected_fail;
+        integer lowest, expected_code, errors_before, cycles, limit, restarts, latches;
+        logic   expected_fail, every_search_fails;
         string  stop_text;
 
-        errors_before = failures;
-        pulse_ma      = pulse;
-        load_ma       = load;
-        pulses_wanted = pulses;
-        workload_on   = 1'b0;
-        glitch_wanted = 1'b0;
-        stop_ns       = -1.0;
-        restarts      = latch_cycle >= 0 || glitch ? 1 : 0;
-        limit         = (restarts + 1) * DONE_CYCLES + restarts * RECOVER_CYCLES;
+        errors_before      = failures;
+        pulse_ma           = pulse;
+        base_load_ma       = load;
+        pulses_wanted      = pulses;
+        workload_on        = 1'b0;
+        glitch_wanted      = 1'b0;
+        stop_ns            = -1.0;
+        latches            = 0;
+        cut_in_search      = 1'b0;
+        every_search_fails = latch_every_search || grow_wanted;
+        restarts           = every_search_fails ? MAX_RESTARTS : latch_cycle >= 0 || glitch ? 1 : 0;
+        limit              = (restarts + 1) * DONE_CYCLES + restarts * RECOVER_CYCLES;
+        if (latch_every_search)
+            limit = limit + RECOVER_CYCLES;
 
         // reference search, with the logic in reset and vdd down
         rst_n   = 1'b0;
@@ -310,6 +349,10 @@ module calibration_model_tb;
         vdd     = 0.0;
         find_lowest_clean(lowest);
         expected_result(lowest, expected_code, expected_fail);
+        if (every_search_fails) begin
+            expected_code = FALLBACK_CODE;
+            expected_fail = 1'b1;
+        end
 
         // power-up, vdd_core and reset first when vdd_lead is set
         mask_early     = 1'b0;
@@ -327,10 +370,12 @@ module calibration_model_tb;
         workload_on   = pulses_wanted;
         glitch_wanted = glitch;
 
-        cycles = 0;
+        cycles       = 0;
+        search_cycle = -limit;
         while (done !== 1'b1 && cycles < limit) begin
-            if (cycles == latch_cycle) begin
+            if (latch_every_search ? search_cycle == latch_cycle : cycles == latch_cycle) begin
                 check(name, mask === 1'b1 && done === 1'b0, "latch triggered outside the search");
+                latches = latches + 1;
                 fork trigger_latch(); join_none
             end
             @(posedge clk);
@@ -343,8 +388,12 @@ module calibration_model_tb;
         check(name, mask === 1'b0, "mask still set");
         check(name, !mask_early, "mask rose before the guard was armed");
         check(name, !flag_unpowered, "trip flag high without vdd");
-        check(name, expected_fail || logic_under_test.restarts == restarts,
+        check(name, (expected_fail && !every_search_fails) || logic_under_test.restarts == restarts,
               $sformatf("%0d restarts, expected %0d", logic_under_test.restarts, restarts));
+        check(name, !latch_every_search || latches == MAX_RESTARTS + 1,
+              $sformatf("%0d latches, expected one in each of %0d searches", latches,
+                        MAX_RESTARTS + 1));
+        check(name, !grow_wanted || !cut_in_search, "a cut during the search");
         check(name, !glitch_wanted, "no watch window for the glitch");
         if (latch_cycle >= 0) begin
             check(name, scr_latched && header_at_trigger >= 5.0,
@@ -353,9 +402,10 @@ module calibration_model_tb;
                   "header current not below 1 mA within 1 us of the trigger");
         end
 
-        // the result holds, and a good code rides the workload without a trip
+        // The result holds, and a good code rides the workload without a trip.
+        // So does a fallback code two codes above the lowest clean one.
         late_trips = 0;
-        counting   = !expected_fail;
+        counting   = !expected_fail || lowest + 2 <= expected_code;
         repeat (QUIET_CYCLES) @(posedge clk);
         counting = 1'b0;
         check(name, late_trips == 0, $sformatf("%0d trips in %0d workload cycles", late_trips, QUIET_CYCLES));
@@ -380,13 +430,16 @@ module calibration_model_tb;
         probe_vdd   = 0.0;
         probe_code  = RESET_CODE;
         pulse_ma    = 0.0;
-        load_ma     = 0.0;
+        base_load_ma = 0.0;
         workload_ma = 0.0;
         workload_on = 1'b0;
         glitch_wanted = 1'b0;
         scr_trigger = 1'b0;
         counting    = 1'b0;
         late_trips  = 0;
+        latch_every_search = 1'b0;
+        grow_wanted = 1'b0;
+        search_cycle = 0;
 
         // Normal search over the workload. The header current of a pulse
         // above about 55 mA reaches the coarse trip.
@@ -410,6 +463,14 @@ module calibration_model_tb;
 
         // spurious trip in the first watch, at code 16
         calibrate("glitch", 40.0, LOAD_MA, 1'b1, 0.0, -1, 1'b1);
+
+        // a latch in every search, and a final trial that trips in every search
+        latch_every_search = 1'b1;
+        calibrate("latch in every search", 40.0, LOAD_MA, 1'b1, 0.0, 50, 1'b0);
+        latch_every_search = 1'b0;
+        grow_wanted = 1'b1;
+        calibrate("final trial trips", 40.0, LOAD_MA, 1'b1, 0.0, -1, 1'b0);
+        grow_wanted = 1'b0;
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures + unknown_outputs);
