@@ -479,36 +479,78 @@ driver's coarse trip, which mask cannot hold off, and a real cut takes
 waits up to 10 us for ``armed`` and a quiet trip flag before it searches
 again. At most two searches are repeated. Each costs about 20 us.
 
-The exits are listed below.
+A calibration that finds no usable code ends with the fallback code 10,
+mask 0, done 1 and fail 1. The fallback code can be lower than the code of
+the last trial, so the controller holds mask for a settle at code 10 (at
+least 16 cycles and then a quiet trip flag, at most 30 cycles) before it
+releases it. The static trip of code 10 is estimated at about 36 mA at
+ss_hot, 40 mA at tt and 43 mA at ff_hot from the ladder tap (0.41 V) and
+the sense gain (10 mV per mA of domain current). It has not been measured
+by sign-off yet. The coarse trip stays active at every code and under mask.
+
+The exits of the calibration are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 8 44
+   :widths: 24 10 6 14 46
 
-   * - case
+   * - exit
      - code
      - fail
-     - meaning
+     - static trip
+     - cause
    * - normal
      - lowest clean + 2
      - 0
+     - calibrated (section 4.2)
      - threshold just above the boot workload
    * - no trial tripped
-     - 16
+     - 10
      - 1
-     - the workload was absent; the reset threshold stays in force
+     - about 36 to 43 mA
+     - the workload was absent, or below the threshold of code 1
    * - code 31 trips
-     - 31
+     - 10
      - 1
+     - about 36 to 43 mA
      - the workload is above every threshold
    * - third search would be needed
-     - 31
+     - 10
      - 1
-     - spurious trips or latches in every search, or a workload that grew
+     - about 36 to 43 mA
+     - a clean check trial or a final trial that trips in every search
+       (spurious trips, or a workload that grew)
+   * - latch in every search
+     - 10
+     - 1
+     - about 36 to 43 mA
+     - a latch in each of the three searches
    * - guard not armed again after a latch
-     - 31
+     - 10
      - 1
+     - about 36 to 43 mA
      - the latch persisted through 10 us of retries
+
+With fail at 1 the guard still protects the domain at the fallback threshold
+and with the coarse trip. The host should treat fail as a report, not as an
+unguarded domain. The actions it can take are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - exit
+     - action of the host
+   * - no trial tripped
+     - check that the boot workload ran during the calibration, then reset
+       the controller with the workload running to calibrate again
+   * - code 31 trips
+     - find the load that exceeds every threshold before a new calibration,
+       because a workload above the fallback threshold is cut on every pulse
+   * - third search would be needed, latch in every search, guard not armed
+       again
+     - log the event and reset the controller with the boot workload running
+       to calibrate again. Repeated failures point to latch-up in the domain.
 
 6 Timing
 ========
@@ -856,10 +898,11 @@ At tt the model cuts the header 52.50 ns after the trigger against
 
 ``tests/calibration_model_tb.sv`` runs ``rtl/calibration.sv`` around the
 model and checks the calibrated code against the lowest clean code found by
-probing the model at each code, at workload pulses from 16 to 72 mA, with
-no workload (no trial trips: code 16, fail 1), with pulses above every
-threshold (every code trips: code 31, fail 1), and with ``vdd_core`` and
-reset 3 and 7 us ahead of ``vdd``. It runs once with the model's off-time
+probing the model at each code, at workload pulses from 16 to 72 mA, and
+with ``vdd_core`` and reset 3 and 7 us ahead of ``vdd``. It also runs each
+failure exit of section 5 and expects code 10 with fail 1: no workload, pulses
+above every threshold, a latch in every search, and a 45 mA DC load in every
+final trial. It runs once with the model's off-time
 and once with the off-time's upper bound, which leaves a stale trip for the
 controller to wait out. ``make logic`` runs it; it prints
 ``logic.failures``.
@@ -894,6 +937,14 @@ project.
   1.7 us into the supply ramp of the calibration plot at tt). The
   controller waits for ``armed``, so it never reads this as a trip; other
   logic reading ``trip`` must do the same.
+- **Current outside the footer.** The sense fingers see only the current
+  that returns from the domain through the footer. Current that leaves the
+  domain by another path is not sensed: a trigger's own current into
+  another ground, and the current of the SCR's substrate resistor into the
+  chip's substrate. The guard therefore trips on, and cuts, the latch's
+  anode-to-cathode current that returns through the footer and not those
+  currents, and a latch whose current leaves mostly by the other paths is
+  cut later or not at all.
 - **Mask.** While mask is 1 the header stays on whatever the current; a
   latch during the calibration is not cut until mask falls.
 - **Views.** The footer, OTA, converter, comparator and header simulate from
