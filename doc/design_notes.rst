@@ -570,3 +570,26 @@ at 24.4 us at node vdd, at the final pull-down after the 8.7 us off-time, so
 model_repeated had no value and the fault was not judged. The same deck on
 the patch ran at a 2 ns step limit with KLU (off-time 8.70 us, final
 pull-down 674 ns), and at 1 ns. The deck now runs at 2 ns.
+
+9.12 Fallback code released on a stale quiet flag
+-------------------------------------------------
+With the failure exits moved to code 10, the release still let mask fall as
+soon as the trip flag had been low for four cycles. That count was built at
+the code of the last trial, and code 10 can be lower, so a workload above the
+fallback threshold would show its trip only after mask had fallen. A bench
+check that mask falls at least 16 cycles after the last code change failed 21
+times in the behavioural bench (``tests/logic.sh``), in the exits for no trip,
+a latch in every search, an armed flag that never returns and spurious trips
+in every search. A failure exit now settles at the fallback code like a
+trial, at least 16 cycles and then a quiet trip flag, at most 30 cycles,
+before mask falls. The normal exit keeps its timing, because its final trial
+already ran at the result.
+
+9.13 Unmask allowance compared with the base workload
+-----------------------------------------------------
+The behavioural bench lets mask fall while the one-shot runs only at a
+failure exit whose code trips on every pulse. It compared that code's
+threshold with the base workload, so the two final-trial cases, whose
+workload grows by 10 mA in the final trial, failed once the exit code was 10
+(34 mA against thresholds of 25.9 and 31.8 mA). The bench now compares with
+the workload present at the exit.
