@@ -49,17 +49,17 @@ rpulse   pulse psub  100
 set num_threads=1
 tran 2n $&tstop 0 20n
 
-* unpowered shifter pattern, code 16 with mask 0, within 10% of a rail
+* unpowered shifter pattern, code 10 with mask 0, within 10% of a rail
 let high = 0.9 * vsupply
 let low = 0.1 * vsupply
 let errors = 0
-foreach node sel4_b sel3 sel2 sel1 sel0 mask_h
+foreach node sel4 sel3_b sel2 sel1_b sel0 mask_h
   meas tran level find v(xdut.$node) at=8u
   if level > low
     let errors = errors + 1
   end
 end
-foreach node sel4 sel3_b sel2_b sel1_b sel0_b mask_hb
+foreach node sel4_b sel3 sel2_b sel1 sel0_b mask_hb
   meas tran level find v(xdut.$node) at=8u
   if level < high
     let errors = errors + 1

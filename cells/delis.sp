@@ -26,11 +26,12 @@ xheader  vdd_dom gate replica vdd  header
 * ------------------------------------------------------------------------------
 * Level shifters
 * ------------------------------------------------------------------------------
-* Without vdd_core the shifters settle to code 16 with mask 0.
-xshift4  code4 sel4 sel4_b vdd vdd_core vss  level_shifter reset=1
-xshift3  code3 sel3 sel3_b vdd vdd_core vss  level_shifter reset=0
+* Without vdd_core the shifters settle to code 10 with mask 0, which trips
+* inside the specification's range at every corner before calibration.
+xshift4  code4 sel4 sel4_b vdd vdd_core vss  level_shifter reset=0
+xshift3  code3 sel3 sel3_b vdd vdd_core vss  level_shifter reset=1
 xshift2  code2 sel2 sel2_b vdd vdd_core vss  level_shifter reset=0
-xshift1  code1 sel1 sel1_b vdd vdd_core vss  level_shifter reset=0
+xshift1  code1 sel1 sel1_b vdd vdd_core vss  level_shifter reset=1
 xshift0  code0 sel0 sel0_b vdd vdd_core vss  level_shifter reset=0
 xshiftm  mask mask_h mask_hb vdd vdd_core vss  level_shifter reset=0
 

@@ -51,7 +51,7 @@ module delis_model #(
     parameter real SCR_STORAGE_NS        = 224.0     // ns, below the holding current before it lets go
 ) (
     input  real        vdd,          // interface supply at the bench source, V (0 while it is down; it may ramp)
-    input  logic       core_on,      // vdd_core present; without it the level shifters give code 16, mask 0
+    input  logic       core_on,      // vdd_core present; without it the level shifters give code 10, mask 0
     input  logic [4:0] code,         // threshold code from the logic
     input  logic       mask,         // 1 holds the header on, except during a coarse event; one-shot and trip flag still run
     input  real        load_ma,      // resistive domain load, mA at full supply
@@ -157,7 +157,7 @@ module delis_model #(
 
     always #(STEP_NS) begin
         vdd_up  = vdd > VDD_ON_V;
-        code_on = core_on ? code : 5'd16;
+        code_on = core_on ? code : 5'd10;
 
         // sense path, pure delay then first-order filter
         footer_ma = delayed[delay_index];

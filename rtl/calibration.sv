@@ -19,8 +19,9 @@ module calibration (
     // Constants
     // -------------------------------------------------------------------------
 
-    localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] RESET_CODE    = 5'd10;
     localparam logic [4:0] FALLBACK_CODE = 5'd10;
+    localparam logic [4:0] FIRST_TRIAL   = 5'd16;
     localparam logic [4:0] MAX_CODE      = 5'd31;
     localparam logic [6:0] SETTLE_MIN    = 7'd16;
     localparam logic [6:0] SETTLE_LIMIT  = 7'd30;
@@ -176,7 +177,7 @@ module calibration (
                 // search from the top bit, after reset or a restart
                 START: begin
                     mask        <= 1'b1;
-                    code        <= RESET_CODE;
+                    code        <= FIRST_TRIAL;
                     count       <= 7'd0;
                     bit_index   <= 3'd4;
                     kept        <= 5'd0;

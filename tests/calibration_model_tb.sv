@@ -30,7 +30,7 @@ module calibration_model_tb;
     localparam real    STOP_MAX_NS   = 1000.0;
     localparam integer MAX_RESTARTS  = 2;
 
-    localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] RESET_CODE    = 5'd10;
     localparam logic [4:0] FALLBACK_CODE = 5'd10;
 
     `include "calibration_expect.svh"

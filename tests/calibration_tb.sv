@@ -31,7 +31,7 @@ module calibration_tb;
     localparam int  FINAL_TRIAL     = 6;
     localparam int  SETTLE_CYCLES   = 16;       // least settle at a code before mask falls
 
-    localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] RESET_CODE    = 5'd10;
     localparam logic [4:0] FALLBACK_CODE = 5'd10;
 
     `include "calibration_expect.svh"

@@ -4,9 +4,9 @@
 
 * code and mask from sources through 1 kohm
 * Stands in for the calibration logic in benches that run at a fixed code.
-* The default is the reset pattern (code 16, mask 0).
+* The default is the reset pattern (code 10, mask 0).
 .subckt bench_codes code4 code3 code2 code1 code0 mask vdd_core
-+ b4=1 b3=0 b2=0 b1=0 b0=0 bmask=0
++ b4=0 b3=1 b2=0 b1=1 b0=0 bmask=0
 bsrc4  n4 0  v = {b4}    * v(vdd_core)
 bsrc3  n3 0  v = {b3}    * v(vdd_core)
 bsrc2  n2 0  v = {b2}    * v(vdd_core)
