@@ -570,3 +570,53 @@ at 24.4 us at node vdd, at the final pull-down after the 8.7 us off-time, so
 model_repeated had no value and the fault was not judged. The same deck on
 the patch ran at a 2 ns step limit with KLU (off-time 8.70 us, final
 pull-down 674 ns), and at 1 ns. The deck now runs at 2 ns.
+
+9.12 Fallback code released on a stale quiet flag
+-------------------------------------------------
+With the failure exits moved to code 10, the release still let mask fall as
+soon as the trip flag had been low for four cycles. That count was built at
+the code of the last trial, and code 10 can be lower, so a workload above the
+fallback threshold would show its trip only after mask had fallen. A bench
+check that mask falls at least 16 cycles after the last code change failed 21
+times in the behavioural bench (``tests/logic.sh``), in the exits for no trip,
+a latch in every search, an armed flag that never returns and spurious trips
+in every search. A failure exit now settles at the fallback code like a
+trial, at least 16 cycles and then a quiet trip flag, at most 30 cycles,
+before mask falls. The normal exit keeps its timing, because its final trial
+already ran at the result.
+
+9.13 Unmask allowance compared with the base workload
+-----------------------------------------------------
+The behavioural bench lets mask fall while the one-shot runs only at a
+failure exit whose code trips on every pulse. It compared that code's
+threshold with the base workload, so the two final-trial cases, whose
+workload grows by 10 mA in the final trial, failed once the exit code was 10
+(34 mA against thresholds of 25.9 and 31.8 mA). The bench now compares with
+the workload present at the exit.
+
+10 Threshold chain
+==================
+
+10.1 Calibrated trip on its floor
+---------------------------------
+The calibration keeps the lowest code whose tap the workload's crest does
+not trip, less the comparator's crest excess e, and adds two codes. The
+calibrated tap therefore lies between crest + 2s - e and crest + 3s - e,
+where s is the code step, and the static trip is that tap over the sense
+gain G. With s = 27.7 mV and G = 22.5 mV/mA at ss_hot, the two codes were
+2.46 mA less e/G, so even a comparator with no excess could not lift the
+trip from a crest of 20.8 mA to 24 mA. A larger s in volts was not
+available, because the ladder already spanned 0.24 to 1.10 V of the 1.2 V
+reference. The fix raises the code step in milliamperes instead: the
+converter's gain is halved to 10 mV/mA (riv 10 kohm, rfilter 30 kohm, so the
+filter stays at 40 kohm into 1 pF), and the string now spans 0.05 to 1.166 V
+in 36 mV codes, about 3.6 mA of domain current. Two codes are then 6.4 mA
+at ss_hot, so the trip sits 4 to 5 mA above the crest for e up to 20 mV,
+and three codes less the excess stay below 40 mA at ff_hot.
+
+In ``signoff sim`` of the trip bench at tt at commit b869606, with the
+four-stage comparator still in place, the calibration ended at code 7 (tap
+0.304 V) with the crest at 0.232 V, a crest margin of 71.4 mV and a static
+trip of 29.73 mA. The 20 seeds gave 28.46 to 31.91 mA at codes 5 to 9. The
+trip moves much less than the code, because an offset in the sense path
+moves the crest and the trip alike.
