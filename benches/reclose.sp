@@ -16,6 +16,8 @@ reclose testbench: header cut, off-time and soft release
 
 xsupply    vdd bench_supply
 vcore      vdd_core 0  {vdd_core}
+vrefsrc    vref_raw 0  {vref}
+rref       vref_raw vref  100
 
 * header drain current is read in vheader, load current in vload
 xheader    header_out gate replica vdd  header
@@ -36,16 +38,18 @@ rlatch     dom latch_drain  20
 * Driver and its inputs
 * ------------------------------------------------------------------------------
 
-xdriver    cmp isense mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
+xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
 
-* sense mirror node for the coarse trip
+* sense path for the coarse trip
 * The header current stands in for the footer's, scaled by the footer ratio
-* into a copy of the converter's 8 um mirror diode, so the latch stand-in
-* reaches the coarse trip as it would in the guard.
-xsense_a   isense isense vdd vdd  sg13_hv_pmos  w=4u l=1u ng=1
-xsense_b   isense isense vdd vdd  sg13_hv_pmos  w=4u l=1u ng=1
+* into the converter, so the latch stand-in reaches the coarse trip as it
+* would in the guard. The ladder at code 0 gives the coarse reference.
 bsense     isense 0  i = max(i(vheader), 0) * 1m
-csense     isense 0  80f
+xconv      isense vsense reclose vdd 0  converter
+xladder    vref 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vth vcoarse 0  ladder
+csense     isense 0  30f
+cvsense    vsense 0  70f
+cvcoarse   vcoarse 0  50f
 
 * comparator output, 200 ns pulse with 5 ns edges
 vcmp       cmp_raw 0  pulse(0 {vdd} {t_trip} 5n 5n 200n 1)

@@ -14,13 +14,13 @@ xconv    isense vsense reclose vdd vss  converter
 * ------------------------------------------------------------------------------
 * Threshold and decision
 * ------------------------------------------------------------------------------
-xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth vss  ladder
+xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth vcoarse vss  ladder
 xcmp     vsense vth cmp vdd vss  comparator
 
 * ------------------------------------------------------------------------------
 * Switch
 * ------------------------------------------------------------------------------
-xdriver  cmp isense mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core vss  driver
+xdriver  cmp vsense vcoarse mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core vss  driver
 xheader  vdd_dom gate replica vdd  header
 
 * ------------------------------------------------------------------------------
@@ -37,12 +37,13 @@ xshiftm  mask mask_h mask_hb vdd vdd_core vss  level_shifter reset=0
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* isense also runs out of the core to the driver's coarse trip, about 0.3 mm
-* of Metal2 at 0.15 fF/um between neighbours in the kit's Magic extraction
-* rules, so 50 fF of route on top of the converter's own 30 fF.
+* vsense and vcoarse also run out of the core to the driver's coarse trip,
+* about 0.3 mm of Metal2 each at 0.15 fF/um between neighbours in the kit's
+* Magic extraction rules, so 50 fF of route on each.
 cwire_sense    sense    vss  20f
-cwire_isense   isense   vss  80f
-cwire_vsense   vsense   vss  20f
+cwire_isense   isense   vss  30f
+cwire_vsense   vsense   vss  70f
+cwire_vcoarse  vcoarse  vss  50f
 cwire_vth      vth      vss  30f
 cwire_cmp      cmp      vss  20f
 cwire_gate     gate     vss  200f

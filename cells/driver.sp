@@ -2,7 +2,7 @@
 * driver.sp    header gate driver, one-shot and soft release
 * ------------------------------------------------------------------------------
 
-.subckt driver cmp isense mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core vss
+.subckt driver cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -30,22 +30,24 @@ xncore     core_off vdd_core vss vss     sg13_hv_nmos  w=4u l=0.45u   ; wide, on
 * Coarse trip
 * ------------------------------------------------------------------------------
 
-* leg against sink
-* The leg shares the converter's mirror gate, so it carries three eighths of
-* the sense current, unfiltered, and nothing at zero load. The sink follows
-* the bias branch, which tracks vdd and the rppd corner, so the threshold is
-* lowest at ss_cold (about 54 mA) and highest at ff_hot, around 68 mA at tt.
-xpcoarse   sum isense vdd vdd        sg13_hv_pmos  w=3u l=1u          ; 3/8 of the 8 um diode
-xncoarse   sum bias vss vss          sg13_hv_nmos  w=26u l=4u ng=13   ; 13 bias units, 26 uA
+* pair bias, 1 uA from half a bias unit
+xnpbias    pbias bias vss vss        sg13_hv_nmos  w=1u l=4u
+xppbias    pbias pbias vdd vdd       sg13_hv_pmos  w=2u l=4u
 
-* 150 fF on the node
-* At 30% above the threshold the node gains about 8 uA and needs about 25 ns
-* to reach the inverter, so even a 20 ns crest that high does not trip.
-xccoarse   sum vss                   cap_cmim      w=10u l=10u
+* pmos pair against the ladder's coarse tap, 2 uA tail
+* vsense is the converter's filtered output, so a workload crest reaches the
+* pair already blanked. The pair's wells sit on the tail.
+xptail     tail pbias vdd vdd        sg13_hv_pmos  w=4u l=4u
+xpsense    mirror vsense tail tail   sg13_hv_pmos  w=4u l=1u
+xpref      sum vcoarse tail tail     sg13_hv_pmos  w=4u l=1u
+xnmirror   mirror mirror vss vss     sg13_hv_nmos  w=2u l=2u
+xnload     sum mirror vss vss        sg13_hv_nmos  w=2u l=2u
 
 * logic level
-* Long devices keep the crowbar current low while the node crosses slowly.
-xpco1      coarse_b sum vdd vdd      sg13_hv_pmos  w=1u l=1u
+* sum swings only up to the tail, about 1.5 V, so the first stage is an n
+* device against a 2 uA source rather than an inverter. It draws nothing
+* until the trip.
+xpco1      coarse_b pbias vdd vdd    sg13_hv_pmos  w=4u l=4u
 xnco1      coarse_b sum vss vss      sg13_hv_nmos  w=1u l=1u
 xpco2      coarse coarse_b vdd vdd   sg13_hv_pmos  w=2u l=0.4u
 xnco2      coarse coarse_b vss vss   sg13_hv_nmos  w=1u l=0.45u
@@ -264,6 +266,9 @@ cw_low      low vss        5f
 cw_core     core_off vss   5f
 cw_trip_b   trip_b vss     5f
 cw_armed_b  armed_b vss    5f
+cw_pbias    pbias vss      5f
+cw_tail     tail vss       5f
+cw_mirror   mirror vss     5f
 cw_sum      sum vss        5f
 cw_coarse_b coarse_b vss   5f
 cw_coarse   coarse vss     10f

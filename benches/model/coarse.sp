@@ -20,6 +20,8 @@
 * ------------------------------------------------------------------------------
 xsupply  vdd  bench_supply
 vcore    vdd_core 0  {vdd_core}
+vrefsrc  vref_raw 0  {vref}
+rref     vref_raw vref  100
 * The domain follows the supply ramp, because a domain held at vdd would
 * forward the header's drain junction while vdd is still low.
 vdomain  vdd_dom 0  pwl(0 0  2u {vdd})
@@ -36,17 +38,22 @@ xfooter  foot sense vdd 0  footer
 xota     foot sense sense isense vdd 0  ota
 xconv    isense vsense reclose vdd 0  converter
 
+* coarse reference, the ladder at code 0
+* Only the string matters here. vth is left on tap 0.
+xladder  vref 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vth vcoarse 0  ladder
+
 * driver with cmp and mask low, header on the held domain
 vcmp     cmp 0  0
 rmask    mask 0  1k
 rmask_b  mask_b vdd  1k
-xdriver  cmp isense mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
+xdriver  cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
 xheader  vdd_dom gate replica vdd  header
 
 * wire loads of the top cell
 cwire_sense   sense   0  20f
-cwire_isense  isense  0  80f
-cwire_vsense  vsense  0  20f
+cwire_isense  isense  0  30f
+cwire_vsense  vsense  0  70f
+cwire_vcoarse vcoarse 0  50f
 cwire_gate    gate    0  200f
 cwire_replica replica 0  20f
 cwire_reclose reclose 0  20f

@@ -35,7 +35,7 @@ xshift3  code3 sel3 sel3_b vdd vdd_core 0  level_shifter reset=0
 xshift2  code2 sel2 sel2_b vdd vdd_core 0  level_shifter reset=0
 xshift1  code1 sel1 sel1_b vdd vdd_core 0  level_shifter reset=0
 xshift0  code0 sel0 sel0_b vdd vdd_core 0  level_shifter reset=0
-xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth 0  ladder
+xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth vcoarse 0  ladder
 
 * sense input through the filter's 20 kohm
 vsense   sense_src 0  pwl(0 {vcenter-span}  {t0} {vcenter-span}  {tpeak} {vcenter+span}

@@ -37,7 +37,7 @@ xshift2  code2 sel2 sel2_b vdd vdd_core 0  level_shifter reset=0
 xshift1  code1 sel1 sel1_b vdd vdd_core 0  level_shifter reset=0
 xshift0  code0 sel0 sel0_b vdd vdd_core 0  level_shifter reset=0
 
-xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth 0  ladder
+xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth vcoarse 0  ladder
 
 * next stage, the comparator with its sense input low
 vsense   vsense 0  0.2

@@ -46,9 +46,9 @@ ccmp     cmp 0  20f
 vmask    mask 0  0
 xshiftm  mask mask_h mask_hb vdd vdd_core 0  level_shifter reset=0
 
-* The coarse trip's leg is held off, so the cut follows cmp alone. The coarse
-* deck takes the coarse trip's own figures.
-xdriver  cmp vdd mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
+* The coarse trip is held off with vsense at 0 V and its reference at vdd, so
+* the cut follows cmp alone. The coarse deck takes the coarse trip's own figures.
+xdriver  cmp 0 vdd mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
 
 * next stages, the converter's shunt gate and the logic inputs
 creclose reclose 0  20f

@@ -29,7 +29,7 @@ bsel3_b  sel3_b 0  v = {vdd} - v(sel3)
 bsel2_b  sel2_b 0  v = {vdd} - v(sel2)
 bsel1_b  sel1_b 0  v = {vdd} - v(sel1)
 bsel0_b  sel0_b 0  v = {vdd} - v(sel0)
-xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth 0  ladder
+xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth vcoarse 0  ladder
 
 * ------------------------------------------------------------------------------
 * Run
