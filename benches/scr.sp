@@ -30,6 +30,17 @@ xscr     scr_anode vss_dom nwell psub 0  bench_scr
 vdrive   drive 0  pwl(0 0 {tlatch} 0 {tlatch+5n} 1 {tlatch+35n} 1 {tlatch+40n} 0)
 xtrigger nwell drive  bench_well_trigger
 
+* weak card on a circuit of its own, with its own supply source
+vweak_source  weak_raw 0  pwl(0 0  2u {vdd}  {tfall} {vdd}  {tstop} 0.5)
+rweak_source  weak_raw weak_vdd  1
+xweak_header  weak_dom 0 weak_replica weak_vdd  header
+xweak_footer  weak_return weak_return weak_vdd 0  footer
+xweak_domain  weak_dom weak_return  bench_domain
+xweak_load    weak_dom weak_return  bench_load iload=10m
+vweak         weak_dom weak_anode  0
+xweak         weak_anode weak_return weak_nwell weak_psub 0  bench_scr_weak
+xweak_trigger weak_nwell drive  bench_well_trigger
+
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
@@ -37,11 +48,12 @@ xtrigger nwell drive  bench_well_trigger
 .csparam tlatch = {tlatch}
 .csparam tfall = {tfall}
 .csparam tstop = {tstop}
-.save v(vdd_dom) v(vss_dom) v(raw) i(vscr)
+.save v(vdd_dom) v(vss_dom) v(raw) i(vscr) i(vweak)
 
 .control
 set num_threads=1
 tran 5n $&tstop
+let missing = -1e30
 let iscr = i(vscr)
 let vscr_node = v(vdd_dom) - v(vss_dom)
 
@@ -50,6 +62,14 @@ let tfrom = tlatch + 1u
 meas tran latched avg iscr from=$&tfrom to=$&tfall
 let latched_ma = latched * 1000
 echo "latched_ma = $&latched_ma"
+let weak_latched = missing
+meas tran weak_latched avg i(vweak) from=$&tfrom to=$&tfall
+if weak_latched ne missing
+  let weak_latched_ma = weak_latched * 1000
+  echo "weak_latched_ma = $&weak_latched_ma"
+else
+  echo "scr bench: no average of the weak card's current, so weak_latched_ma is not reported"
+end
 
 * holding voltage
 meas tran toff when iscr=5m fall=1 from=$&tfall

@@ -14,7 +14,7 @@
 * 15 ohm well resistor. A substrate trigger drives psub from a 0 to 5 V pulse
 * through 100 ohm for 90 ns, about 43 mA.
 
-.subckt bench_scr vdd_dom vss_dom nwell psub tie
+.subckt bench_scr vdd_dom vss_dom nwell psub tie ranode=16 tc1=0 tc2=0
 
 * on-resistance of the latched path
 * It feeds the well resistor and the pnp emitter together, so it sits outside
@@ -22,7 +22,7 @@
 * holding current until the SCR no longer latches at -40 C. The value is set
 * with the header and footer cells in series (about 5 ohm at 100 mA). A larger
 * value raises the holding voltage but loses the latch at -40 C and 3.0 V.
-ranode   vdd_dom anode    16
+ranode   vdd_dom anode    {ranode}  tc1={tc1}  tc2={tc2}
 
 * well and substrate resistors
 rwell    nwell   anode    15
@@ -44,6 +44,18 @@ qnpn     nwell   psub    vss_dom  scr_npn
 +                   xtb=1.5   eg=1.11  xti=3  tnom=27)
 
 .ends bench_scr
+
+* weak card, latched at 60 to 70 mA with the header closed
+* Only the anode resistor differs. It follows vdd and the temperature, so the
+* latched current stays near 65 mA from 3.0 to 3.6 V at 27 and 125 C. At
+* -40 C the holding current is about 78 mA, because the well and substrate
+* resistors need a larger base-emitter drop there, so no anode resistor
+* latches it below that. The card then latches at about 84 mA, just above
+* its holding current.
+.subckt bench_scr_weak vdd_dom vss_dom nwell psub tie
+xscr     vdd_dom vss_dom nwell psub tie  bench_scr
++        ranode={35 + 19.3 * (vdd - 3.3)}  tc1=3.2e-3  tc2=-2.6e-5
+.ends bench_scr_weak
 
 * n-well trigger
 * drive is a 0 to 1 V control from the bench that connects a -9.2 V source
