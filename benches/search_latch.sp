@@ -54,8 +54,10 @@ bload    vdd_dom vss_dom  i = 1m * v(ramp) * tanh(max(v(vdd_dom, vss_dom), 0) / 
 venable  enable 0  1
 xwork    vdd_dom vss_dom enable  bench_workload start=0 cycles={floor(twork_off/100n+0.5)}
 
-* bench SCR, its cathode current and its n-well trigger
-xscr     vdd_dom scr_cathode nwell psub 0  bench_scr
+* weak bench SCR, its cathode current and its n-well trigger
+* The weak card latches at 60 to 70 mA, so with the 10 mA load the domain
+* current sits only a few mA above the coarse trip.
+xscr     vdd_dom scr_cathode nwell psub 0  bench_scr_weak
 vscr     scr_cathode vss_dom  0
 vdrive   drive 0  pwl(0 0  {tlatch} 0  {tlatch+5n} 1  {tlatch+twell} 1  {tlatch+twell+5n} 0)
 xwell    nwell drive  bench_well_trigger
