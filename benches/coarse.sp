@@ -34,15 +34,16 @@ coarse trip testbench: threshold, cut time and masked workload
 * ------------------------------------------------------------------------------
 xsupply  vdd       bench_supply
 xcore    vdd_core vref  bench_core
-xcodes   code4_codes code3 code2 code1 code0 mask_codes vdd_core  bench_codes
-+ b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
-+ b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+xcodes   code4 code3_codes code2 code1_codes code0 mask_codes vdd_core  bench_codes
++ b4={floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b0={code-2*floor(code/2)}
 
-* code4, held at the reset code 16 until mask rises in the second run
+* code3 and code1, held at the reset code 10 until mask rises in the second run
 * At code 0 the power-up release alone trips the comparator, so the guard
 * would never arm.
-bcode4   code4_src 0  v = v(vdd_core) * ({floor(code/16)} + {quiet} * (1 - v(mask_on)))
-rcode4   code4_src code4  1k
+bcode3   code3_src 0  v = v(vdd_core) * ({floor(code/8)-2*floor(code/16)} + {quiet} * (1 - v(mask_on)))
+rcode3   code3_src code3  1k
+bcode1   code1_src 0  v = v(vdd_core) * ({floor(code/2)-2*floor(code/4)} + {quiet} * (1 - v(mask_on)))
+rcode1   code1_src code1  1k
 
 * mask through 1 kohm like the logic's own
 vmask    mask_on 0  pwl(0 0  {tmask} 0  {tmask+10n} 1)
