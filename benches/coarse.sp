@@ -81,9 +81,10 @@ xwork    vdd_dom vss_dom enable  bench_workload start={twork} cycles=100
 * ------------------------------------------------------------------------------
 * With the coarse trip in the driver, step limits of 3 to 5 ns stopped runs
 * with 'timestep too small' at node vdd, at the power-up hold, the cut, the
-* end of the one-shot or the release. With 2.5 ns and KLU the workload run
-* still stopped at ff_hot as the workload began. 2 ns and KLU carry it.
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5 klu
+* end of the one-shot or the release, so the limit is 2 ns. With the pair on
+* the coarse tap, KLU stopped both runs at ff_hot as mask rose, at the header's
+* branch, and the default sparse solver carries them at every corner.
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .csparam tmask = {tmask}
 .csparam tmax = {tmax}
 .csparam tstep = {tstep}
