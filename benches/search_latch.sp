@@ -67,9 +67,11 @@ xwell    nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * A 2 ns step limit stopped the run on the DC steps after the search, and
 * 10 ns carries it. The logic's outputs are delayed past the limit, because
-* d_cosim cannot take back a step that an output change cuts short.
+* d_cosim cannot take back a step that an output change cuts short. On the
+* weak SCR card, a relative tolerance of 1e-3 stopped runs at the pnp, and
+* 5e-4, as in the trip bench, carries them.
 .param cal_delay = 12n
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 klu
+.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11 klu
 .csparam tcal_start = {tcal_start}
 .csparam tlatch = {tlatch}
 .csparam tcal_check = {tcal_check}

@@ -8,7 +8,7 @@ import pathlib
 
 UNITS = 32
 LEVELS = 5
-COARSE_TAP = 15
+COARSE_UNIT = 15
 
 HEAD = """\
 * ------------------------------------------------------------------------------
@@ -35,8 +35,10 @@ COARSE = """
 * ------------------------------------------------------------------------------
 * Coarse reference
 * ------------------------------------------------------------------------------
-* A fixed tap for the driver's coarse trip. It is read against the same sense
-* voltage as vth, so the coarse threshold follows the converter's gain.
+* A fixed point of the string for the driver's coarse trip. It is read
+* against the same sense voltage as vth, so the coarse threshold follows the
+* converter's gain. It sits half a code below tap 15, which left a weak latch
+* at tt uncut, because a whole code lower would bring ss_hot to 50 mA.
 """
 
 DECODER = """
@@ -72,15 +74,20 @@ def netlist():
 
     # string
     for k in range(UNITS - 1, 0, -1):
+        if k == COARSE_UNIT:
+            continue
         lines.append(f"{'xrunit' + str(k):<9} {'tap' + str(k):<6} {'tap' + str(k - 1):<6} vss  rppd  w=0.5u  l=35.17u\n")
+    unit = COARSE_UNIT
+    lines.append(f"\n* unit {unit} in halves around the coarse point, 0.28 um shorter for the extra heads\n")
+    lines.append(f"{'xrunit' + str(unit) + 'a':<9} {'tap' + str(unit):<6} coarse_point  vss  rppd  w=0.5u  l=17.45u\n")
+    lines.append(f"{'xrunit' + str(unit) + 'b':<9} coarse_point  {'tap' + str(unit - 1):<6} vss  rppd  w=0.5u  l=17.45u\n")
     lines.append("\n* bottom padding, 25 kohm from tap 0\n")
     lines.append("xrbottom  tap0   vss    vss  rppd  w=0.5u  l=48.96u\n")
 
     # coarse reference
     lines.append(COARSE)
-    tap = COARSE_TAP
-    lines.append(f"\n* tap {tap}, {0.05 + tap * 0.036:.2f} V, through a short strap\n")
-    lines.append(f"xrcoarse  {'tap' + str(tap):<6} vcoarse  vss  rppd  w=0.5u  l=2u\n")
+    lines.append(f"\n* between taps {unit} and {unit - 1}, {0.05 + (unit - 0.5) * 0.036:.3f} V, through a short strap\n")
+    lines.append("xrcoarse  coarse_point  vcoarse  vss  rppd  w=0.5u  l=2u\n")
 
     # decoder
     lines.append(DECODER)
@@ -105,6 +112,7 @@ def netlist():
         for index in range(UNITS >> level):
             name = node(level, index)
             lines.append(f"{'cwire_' + name:<15} {name:<9} vss  5f\n")
+    lines.append(f"{'cwire_coarse_point':<19} coarse_point  vss  5f\n")
     lines.append(f"{'cwire_vth':<15} {'vth':<9} vss  10f\n")
     lines.append(f"{'cwire_vcoarse':<15} {'vcoarse':<9} vss  5f\n")
     lines.append("\n.ends ladder\n")

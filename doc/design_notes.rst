@@ -620,3 +620,106 @@ four-stage comparator still in place, the calibration ended at code 7 (tap
 trip of 29.73 mA. The 20 seeds gave 28.46 to 31.91 mA at codes 5 to 9. The
 trip moves much less than the code, because an offset in the sense path
 moves the crest and the trip alike.
+
+10.2 Two-stage comparator
+-------------------------
+The four-stage cell on rhigh loads was not the block that the guard is built
+from. The comparator now has two gain stages and an output inverter: a PMOS
+pair at 8 uA on 168 um rppd loads, a PMOS pair at 5 uA whose NMOS mirrors
+pull o1 from rail to rail, and an inverter whose weak NMOS puts its
+switching point near 2 V. The hysteresis is switched, because xsteer feeds
+about 1.2 uA into d2 only once o1 has fallen. The rising point therefore
+stays at the tap and the whole hysteresis lies below it, where it costs the
+crest margin nothing.
+
+In ``signoff sim signoff/drawn.toml comparator`` on the extracted view at
+commit 2c5d5a6 (the bench drives the cell through the filter's 40 kohm and
+1 pF and the tap's 100 kohm), the results were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hysteresis (mV)
+     - delay at 10, 20, 50 mV (ns)
+     - crest excess (mV)
+     - supply current (uA)
+   * - tt
+     - 17.7
+     - 19.6, 14.6, 9.8
+     - 33.8
+     - 22.8
+   * - ss_cold
+     - 14.4
+     - 20.3, 15.3, 10.6
+     - 30.5
+     - 17.6
+   * - ff_hot
+     - 21.6
+     - 20.3, 15.1, 9.9
+     - 38.1
+     - 28.8
+
+10.3 Coarse trip on the ladder
+------------------------------
+The coarse leg against a bias sink ran from 53.9 mA at ss_cold to 85.1 mA at
+ff_hot, because the leg followed the converter's mirror and the sink
+followed vdd and the rppd corner. A PMOS pair in the driver now compares
+vsense with a fixed point of the ladder, so the coarse threshold is a fixed
+voltage over the same sense gain as the calibrated trip. On tap 15 (0.59 V),
+``signoff sim`` of the coarse bench at commit 2c5d5a6 gave a first cut of
+the slow ramp at 59.1 mA (tt), 54.5 mA (ss_cold), 53.4 mA (ss_hot) and
+64.2 mA (ff_hot). A latch of the weak card at tt then went uncut under mask
+(section 10.7), so the reference moved half a code lower, to the middle of
+unit 15 (0.572 V), which is split in two halves 0.28 um shorter than half a
+unit for the extra resistor heads. The coarse bench with that point gave
+57.3 mA (tt), 52.8 mA (ss_cold), 51.7 mA (ss_hot) and 62.2 mA (ff_hot), cut
+a step to 100 mA under mask in 73 to 87 ns, and gave no cut in 100 workload
+cycles at code 0 under mask at any corner. A whole code is about 3.6 mA, so
+tap 14 would put ss_hot near 48 mA, below the row's 50 mA. The planted fault
+coarse_wrong_tap moves the reference to the middle of unit 7, a slip of one
+constant in the ladder's generator, and must fail the coarse row.
+
+10.4 Coarse bench stopped at the mask edge with KLU
+---------------------------------------------------
+With the pair on the coarse tap, both runs of the coarse bench at ff_hot
+stopped at 6.007 us with 'timestep too small' at the header's branch, while
+the mask level shifter switched. The same deck without KLU, and with KLU at
+a 0.5 ns step limit, ran past the edge. The bench now uses the default
+sparse solver at the 2 ns limit, and all four corners reach their ends.
+
+10.5 Weak bench SCR card at -40 C
+---------------------------------
+The weak card differs from the bench SCR only in its anode resistor, which
+follows vdd and temperature so that the latched current stays near 65 mA.
+At -40 C the card cannot latch below its holding current, about 78 mA (scr
+bench at ss_cold, 78.2 mA at 3.0 V), because the well and substrate
+resistors of the specification's SCR need a larger base-emitter drop there.
+The card then latches at 86.0 mA (3.0 V) and 85.1 mA (3.6 V). Its own row
+holds tt, ss_hot and ff_hot, and the cold corner stands in the pending list.
+The search-latch bench runs the weak card at every corner all the same.
+
+10.6 Search-latch stops on the weak card
+----------------------------------------
+With the weak card, the search-latch bench at a relative tolerance of 1e-3
+stopped at the pnp with 'timestep too small': at 14.0 us at ff_hot (1 us
+after the trigger), 27.4 us at tt and 2.2 us at ss_cold. Without KLU the
+ff_hot run got to 29.8 us. At 5e-4, as in the trip bench, the runs reached their
+ends: the latch was cut in 308 ns at ff_hot, 206 ns at ss_hot and 162 ns
+at ss_cold, with trips of 31.5, 26.4 and 27.0 mA after the search.
+
+10.7 Weak latch below the coarse trip at tt
+-------------------------------------------
+On the coarse point at tap 15, the search-latch bench at tt cut the weak
+card's latch only when mask fell at the end of the search, 13.6 us after
+the trigger. A run of the same deck that saved the supply and sense nodes
+showed why. The card drew 75.5 mA through the header, of which the 10 mA
+load and the card's cathode current of 40.3 mA returned through the footer,
+and about 25 mA left through the substrate resistor to the bench's
+substrate tie. vsense settled at 0.6025 V against a coarse reference of
+0.592 V, inside the coarse pair's own offset, so the coarse trip never
+fired. A latch's current through the substrate resistor is invisible to
+the footer by construction, so the weak latch under the 10 mA load showed
+as about 50 mA of footer current at tt. The reference moved half a code
+lower (section 10.3), and the same bench at tt then cut the latch in 306 ns,
+with a trip of 29.3 mA after the search.
