@@ -1,6 +1,7 @@
 * loop.sp    sense loop gain of footer, OTA and converter
 
 .include $ROOT/benches/include/supply.sp
+.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -18,7 +19,8 @@ vdomain  vdd_dom_n 0  0
 xdomain  vdd_dom_n vss_dom  bench_domain
 
 xfooter  vss_dom sense vdd 0  footer
-xota     vss_dom kelvin sense isense vdd 0  ota
+xota     vss_dom kelvin sense isense pbias vdd 0  ota
+xbias    pbias vdd 0  bench_bias_sink
 xconv    isense vsense reclose vdd 0  converter
 
 * loop opened at the kelvin line

@@ -4,6 +4,7 @@ reclose testbench: header cut, off-time and soft release
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/include/supply.sp
+.include $ROOT/benches/include/bias.sp
 
 * workload 1 runs the boot workload throughout, as a variant
 .param workload = 0
@@ -38,7 +39,8 @@ rlatch     dom latch_drain  20
 * Driver and its inputs
 * ------------------------------------------------------------------------------
 
-xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
+xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose bias vdd vdd_core 0  driver
+xbias      bias vdd  bench_bias_source
 
 * sense path for the coarse trip
 * The header current stands in for the footer's, scaled by the footer ratio

@@ -1,6 +1,7 @@
 * coarse.sp    coarse trip threshold and delay
 
 .include $ROOT/benches/include/supply.sp
+.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -35,7 +36,8 @@ idomain  vdd_dom vss_dom  pwl(0 0  {tstep-1u} 0  {tstep-1u+tedge} 10m
 * sense path, footer current in vfooter
 vfooter  vss_dom foot  0
 xfooter  foot sense vdd 0  footer
-xota     foot sense sense isense vdd 0  ota
+xota     foot sense sense isense pbias vdd 0  ota
+xbota    pbias vdd 0  bench_bias_sink
 xconv    isense vsense reclose vdd 0  converter
 
 * coarse reference, the ladder at code 0
@@ -46,7 +48,8 @@ xladder  vref 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vth vcoarse 0  ladder
 vcmp     cmp 0  0
 rmask    mask 0  1k
 rmask_b  mask_b vdd  1k
-xdriver  cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
+xdriver  cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose bias vdd vdd_core 0  driver
+xbdrv    bias vdd  bench_bias_source
 xheader  vdd_dom gate replica vdd  header
 
 * wire loads of the top cell

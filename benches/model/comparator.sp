@@ -1,6 +1,7 @@
 * comparator.sp    switching points and delay at the fixed code
 
 .include $ROOT/benches/include/codes.sp
+.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -45,7 +46,8 @@ rsense   sense_src vsense  20k
 cwire_vsense  vsense  0  20f
 cwire_vth     vth     0  30f
 
-xcmp     vsense vth cmp vdd 0  comparator
+xcmp     vsense vth cmp pbias vdd 0  comparator
+xbias    pbias vdd 0  bench_bias_sink
 
 * next stage, the wire and the six driver gates on cmp, estimated
 ccmp     cmp 0  50f

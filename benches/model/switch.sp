@@ -2,6 +2,7 @@
 
 .include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/codes.sp
+.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -48,7 +49,8 @@ xshiftm  mask mask_h mask_hb vdd vdd_core 0  level_shifter reset=0
 
 * The coarse trip is held off with vsense at 0 V and its reference at vdd, so
 * the cut follows cmp alone. The coarse deck takes the coarse trip's own figures.
-xdriver  cmp 0 vdd mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
+xdriver  cmp 0 vdd mask_h mask_hb gate replica vdd_dom trip armed reclose bias vdd vdd_core 0  driver
+xbias    bias vdd  bench_bias_source
 
 * next stages, the converter's shunt gate and the logic inputs
 creclose reclose 0  20f

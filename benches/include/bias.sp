@@ -1,0 +1,18 @@
+* ------------------------------------------------------------------------------
+* bias.sp    bench stand-ins for the bias cell's outputs
+* ------------------------------------------------------------------------------
+
+* 2 uA sink for a PMOS bias diode
+* The ideal source feeds an NMOS mirror sized as the bias cell's, so the sink
+* has the cell's output resistance and falls to zero at zero volts instead of
+* driving pbias negative during the supply ramp.
+.subckt bench_bias_sink pbias vdd vss
+iunit    vdd nbias  2u
+xdiode   nbias nbias vss vss  sg13_hv_nmos  w=4u l=4u ng=2
+xsink    pbias nbias vss vss  sg13_hv_nmos  w=4u l=4u ng=2
+.ends bench_bias_sink
+
+* 2 uA source for an NMOS bias diode
+.subckt bench_bias_source bias vdd
+iunit    vdd bias  2u
+.ends bench_bias_source
