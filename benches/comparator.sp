@@ -65,7 +65,7 @@ xrtap    tap vth 0  rppd  w=0.5u l=192u
 cwire    vth 0  30f
 
 xcmp     vsense vth cmp pbias vdd 0  comparator
-xbias    pbias vdd 0  bench_bias_sink
+xbias    pbias 0  bench_bias_sink
 
 * wire and the driver gates on cmp
 cload    cmp 0  50f

@@ -20,7 +20,7 @@ xdomain  vdd_dom_n vss_dom  bench_domain
 
 xfooter  vss_dom sense vdd 0  footer
 xota     vss_dom kelvin sense isense pbias vdd 0  ota
-xbias    pbias vdd 0  bench_bias_sink
+xbias    pbias 0  bench_bias_sink
 xconv    isense vsense reclose vdd 0  converter
 
 * loop opened at the kelvin line

@@ -5,9 +5,10 @@
 * 2 uA sink for a PMOS bias diode
 * The ideal source feeds an NMOS mirror sized as the bias cell's, so the sink
 * has the cell's output resistance and falls to zero at zero volts instead of
-* driving pbias negative during the supply ramp.
-.subckt bench_bias_sink pbias vdd vss
-iunit    vdd nbias  2u
+* driving pbias negative during the supply ramp. The source runs from vss, so
+* a bench's supply current holds the diode's 2 uA and not the reference.
+.subckt bench_bias_sink pbias vss
+iunit    vss nbias  2u
 xdiode   nbias nbias vss vss  sg13_hv_nmos  w=4u l=4u ng=2
 xsink    pbias nbias vss vss  sg13_hv_nmos  w=4u l=4u ng=2
 .ends bench_bias_sink

@@ -37,7 +37,7 @@ idomain  vdd_dom vss_dom  pwl(0 0  {tstep-1u} 0  {tstep-1u+tedge} 10m
 vfooter  vss_dom foot  0
 xfooter  foot sense vdd 0  footer
 xota     foot sense sense isense pbias vdd 0  ota
-xbota    pbias vdd 0  bench_bias_sink
+xbota    pbias 0  bench_bias_sink
 xconv    isense vsense reclose vdd 0  converter
 
 * coarse reference, the ladder at code 0

@@ -47,7 +47,7 @@ cwire_vsense  vsense  0  20f
 cwire_vth     vth     0  30f
 
 xcmp     vsense vth cmp pbias vdd 0  comparator
-xbias    pbias vdd 0  bench_bias_sink
+xbias    pbias 0  bench_bias_sink
 
 * next stage, the wire and the six driver gates on cmp, estimated
 ccmp     cmp 0  50f

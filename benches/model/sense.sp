@@ -42,7 +42,7 @@ rreclose reclose_src reclose  1k
 
 xfooter  vss_dom sense vdd 0  footer
 xota     vss_dom sense sense isense pbias_ota vdd 0  ota
-xbota    pbias_ota vdd 0  bench_bias_sink
+xbota    pbias_ota 0  bench_bias_sink
 xconv    isense vsense reclose vdd 0  converter
 
 * next stage, the comparator against a mid-scale tap through the ladder's
@@ -50,7 +50,7 @@ xconv    isense vsense reclose vdd 0  converter
 vtap     tap 0  0.5
 rtap     tap vth  100k
 xcmp     vsense vth cmp pbias_cmp vdd 0  comparator
-xbcmp    pbias_cmp vdd 0  bench_bias_sink
+xbcmp    pbias_cmp 0  bench_bias_sink
 ccmp     cmp 0  50f
 
 * wire loads of the top cell

@@ -16,7 +16,7 @@ vdomain  vdd_dom_n 0  0
 vreclose reclose 0  0
 xfooter  vss_dom sense vdd 0  footer
 xota     vss_dom sense sense isense pbias vdd 0  ota
-xbias    pbias vdd 0  bench_bias_sink
+xbias    pbias 0  bench_bias_sink
 xconv    isense vsense reclose vdd 0  converter
 
 * ladder with ideal selects, decoded from the code as a voltage
