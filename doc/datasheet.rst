@@ -53,6 +53,10 @@ The blocks are listed in the table below.
 
    * - block
      - function
+   * - bias
+     - holds ``vref`` across a 1.2 Mohm rppd and mirrors that current into
+       2 uA for the OTA, the comparator and the driver, so the bias does
+       not follow ``vdd``
    * - footer
      - 2000 main and 2 sense fingers of sg13_hv_nmos, gates at ``vdd``
    * - ota
@@ -107,7 +111,7 @@ are those of the calibration controller.
    * - ``vref``
      - input
      - 1.2 V
-     - reference of the threshold ladder
+     - reference of the threshold ladder and the bias currents
    * - ``vdd_core``
      - supply
      - 1.08 to 1.32 V
@@ -643,8 +647,9 @@ comparator's two first-stage loads sit side by side with the same length and
 orientation. P+
 rings to ``vss`` surround the NMOS and N+ rings to ``vdd`` the PMOS. The
 header is a unit array of its own, to be placed beside the domain's supply
-rail outside the core. The areas are those of ``signoff run`` of the drawn
-blocks (README, drawn blocks).
+rail outside the core. The areas are those of the LVS check of the drawn
+blocks (``signoff run signoff/drawn.toml --only lvs`` at commit eab6b73),
+after the bias resistors left the OTA and the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -655,19 +660,19 @@ blocks (README, drawn blocks).
    * - footer, 2000 fingers and 2 sense fingers
      - 8371.1
    * - OTA
-     - 2941.2
+     - 923.5
    * - converter
-     - 3637.3
+     - 2961.7
    * - comparator
-     - 5996.2
+     - 3103.5
    * - core, the four cells above
-     - 20945.8
+     - 15359.7
    * - header, 18 units and the replica
      - 2632.3
 
-The ladder, the driver and the level shifters are not drawn yet, and the
-core's cells are not placed into one cell; the wires between the blocks are
-estimated loads in ``cells/delis.sp`` (section 9).
+The ladder, the driver, the level shifters and the bias cell are not drawn
+yet, and the core's cells are not placed into one cell; the wires between the
+blocks are estimated loads in ``cells/delis.sp`` (section 9).
 
 .. image:: core_layout.png
    :width: 100%
