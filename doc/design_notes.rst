@@ -620,3 +620,116 @@ four-stage comparator still in place, the calibration ended at code 7 (tap
 trip of 29.73 mA. The 20 seeds gave 28.46 to 31.91 mA at codes 5 to 9. The
 trip moves much less than the code, because an offset in the sense path
 moves the crest and the trip alike.
+
+
+11 Bias
+=======
+
+The comparator, the OTA and the driver take their bias from the bias cell
+(``cells/bias.sp``). An amplifier on an NMOS pair holds ``ref`` at ``vref``
+through an NMOS pass device, so 1 uA flows in a 1.2 Mohm rppd. A PMOS mirror
+of that current gives 2 uA into the driver's NMOS diode, and an NMOS mirror
+sinks 2 uA from each of the PMOS diodes of the comparator and the OTA. With
+no current, ``fb`` sits at vss and the amplifier drives the pass gate high,
+so the loop needs no start-up branch.
+
+11.1 Bias currents that followed the supply
+-------------------------------------------
+Each of the three cells had its own rppd from its diode to a rail, so its
+current was (vdd - Vgs)/R. A scratch ngspice deck of the comparator's branch
+(2200 um rppd under its 2 um x 2 um PMOS diode, tt, the kit's corner
+libraries) gave 1.79, 2.04 and 2.29 uA at 3.0, 3.3 and 3.6 V, a change of
+24 % over the supply range, and the driver's branch 23 %. The bias cell's
+current follows the rppd corner and temperature instead, as the converter's
+gain does. What is left over supply comes from the output resistance of the
+mirrors, whose drains follow vdd.
+
+The bias bench opens the loop with a series source between ``ref`` and
+``fb``, which is a gate, so the break is exact. Its figures are given in the
+following table (``signoff sim signoff/delis.toml bias --corner C`` at commit
+eab6b73, schematic). The change is the largest of the three outputs from 3.0
+to 3.6 V against the value at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - driver source (uA)
+     - comparator and OTA sinks (uA)
+     - change over supply (%)
+     - phase margin (deg)
+     - unity gain (MHz)
+   * - tt
+     - 2.014
+     - 2.078
+     - 1.38
+     - 80.5
+     - 2.66
+   * - ss_hot
+     - 1.792
+     - 1.834
+     - 1.21
+     - 81.6
+     - 1.81
+   * - ff_hot
+     - 2.200
+     - 2.278
+     - 1.22
+     - 78.7
+     - 2.90
+   * - ss_cold
+     - 1.843
+     - 1.892
+     - 1.51
+     - 82.0
+     - 2.33
+
+11.2 Bias bench measures lost
+-----------------------------
+The first bias bench printed empty supply figures. The DC sweep from 3.0 to
+3.6 V in 50 mV steps ended just short of 3.6 V in floating point, so the
+measures at 3.6 V failed, and the placeholders that were to catch a failed
+measure had been set before the sweep, in the plot of the operating point,
+which the sweep's new plot does not see. The sweep now runs from 2.95 to
+3.65 V, and the placeholders are set after each analysis.
+
+11.3 Bench stand-in in the supply current
+-----------------------------------------
+The cell benches feed ``pbias`` from a stand-in in
+``benches/include/bias.sp``, an ideal 2 uA source into an NMOS mirror sized
+as the bias cell's, so the sink falls to zero at zero volts. Its first version
+drew the reference from vdd, which added 2 uA that the comparator does not
+draw to the comparator bench's quiescent current. The reference now runs from
+vss. The driver's benches feed its diode from an ideal 2 uA source on vdd,
+which the driver's own resistor drew before.
+
+11.4 Cells on the new bias
+--------------------------
+The drawn comparator at tt (``signoff sim signoff/drawn.toml comparator
+--corner tt``, extracted) gave these figures at commit 2c5d5a6, with its own
+resistor, and at eab6b73, on the stand-in: hysteresis 17.65 and 17.81 mV,
+offset -10.50 and -10.56 mV, delays at 10, 20 and 50 mV of 19.60, 14.64 and
+9.84 ns against 19.36, 14.47 and 9.72 ns, crest excess 33.75 and 33.48 mV,
+quiescent current 22.79 and 23.14 uA. The sense loop's margin is 84.87
+degrees at 45 mA and 81.68 degrees at 150 mA at tt, and 85.06 and 81.93
+degrees at ss_cold (``signoff sim signoff/delis.toml loop``). The drawn loop
+row gives 84.87 degrees at tt.
+
+The guard bench at tt (``signoff sim signoff/delis.toml guard --corner tt``)
+cleared both events at eab6b73 as at 2c5d5a6. The calibration ended at code 7
+in both, with a crest margin of 70.3 mV against 71.5 mV, a stop of 70.97 ns
+against 72.28 ns and a recovery of 1.78 us against 1.79 us.
+
+The idle bench at tt gave 46.63 uA against 43.06 uA at 2c5d5a6 (``signoff
+sim signoff/delis.toml idle --corner tt``, limit 50 uA). The bias cell's own
+branches (reference, amplifier tail and sink reference, about 2.8 uA) and the
+2 % higher bias of the comparator and the OTA at tt account for the rise.
+
+11.5 Bias without vref
+----------------------
+Every bias current is zero until ``vref`` is up. A scratch transient of the
+bias cell at ss, wcs and -40 C, with vdd ramped to 3.0 V in 2 us, reached
+1.8 uA 0.84 us after the ramp and overshot to 1.98 uA. With ``vref`` 10 us
+late the outputs stayed at zero until it rose. The guard therefore needs
+``vref`` with ``vdd``, as the ladder's thresholds did already. No whole-circuit bench with
+``vref`` late has been run.
