@@ -684,6 +684,12 @@ to 3.6 V against the value at 3.3 V.
      - 82.0
      - 2.33
 
+Scratch ngspice decks of the cell before its estimated wire loads were added
+covered tt, ss with wcs passives and ff with bcs passives, each at -40, 27
+and 125 C. At 3.3 V they gave 1.79 to 2.26 uA from the driver source, 1.84
+to 2.34 uA from the sinks and 79.4 to 82.5 degrees of margin. At tt the sinks
+moved from 2.10 uA at -40 C to 2.03 uA at 125 C.
+
 11.2 Bias bench measures lost
 -----------------------------
 The first bias bench printed empty supply figures. The DC sweep from 3.0 to
