@@ -4,7 +4,6 @@ reclose testbench: header cut, off-time and soft release
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/bias.sp
 
 * workload 1 runs the boot workload throughout, as a variant
 .param workload = 0
@@ -40,7 +39,9 @@ rlatch     dom latch_drain  20
 * ------------------------------------------------------------------------------
 
 xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose bias vdd vdd_core 0  driver
-xbias      bias vdd  bench_bias_source
+
+* the bias cell itself, with its unused sinks on vdd
+xbias      vref bias_ref bias_ref vdd vdd bias vdd 0  bias
 
 * sense path for the coarse trip
 * The header current stands in for the footer's, scaled by the footer ratio

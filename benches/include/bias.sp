@@ -14,6 +14,8 @@ xsink    pbias nbias vss vss  sg13_hv_nmos  w=4u l=4u ng=2
 .ends bench_bias_sink
 
 * 2 uA source for an NMOS bias diode
+* It holds its current at any vdd, so a bench that times the power-up takes
+* the bias cell itself.
 .subckt bench_bias_source bias vdd
 iunit    vdd bias  2u
 .ends bench_bias_source

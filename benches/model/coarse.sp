@@ -67,7 +67,9 @@ carmed   armed 0  5f
 * Run
 * ------------------------------------------------------------------------------
 * With the coarse trip in the driver, step limits of 4 and 5 ns stopped runs
-* with 'timestep too small' at node vdd. 3 ns and KLU carry the bench.
+* with 'timestep too small' at node vdd. With the driver on a 2 uA source in
+* place of its resistor, 3 ns stopped at tt in the repeated cuts after the
+* slow ramp's trip, and 2.5 ns with KLU carries the bench.
 .option method=gear reltol=1e-4 klu
 .csparam tstep = {tstep}
 .csparam tramp = {tramp}
@@ -78,7 +80,7 @@ carmed   armed 0  5f
 
 .control
 set num_threads=1
-tran 0.2n $&tstop 0 3n
+tran 0.2n $&tstop 0 2.5n
 let half = vsupply / 2
 
 * threshold, the footer current at the start on the slow ramp
