@@ -731,7 +731,35 @@ sim signoff/delis.toml idle --corner tt``, limit 50 uA). The bias cell's own
 branches (reference, amplifier tail and sink reference, about 2.8 uA) and the
 2 % higher bias of the comparator and the OTA at tt account for the rise.
 
-11.5 Bias without vref
+11.5 Driver benches and the power-up
+------------------------------------
+The switch deck of the model bench first fed the driver's diode from an ideal
+2 uA source on vdd. That source holds its current at any supply, so the
+power-up hold began timing at 1.59 V of supply, against 2.05 V with the
+driver's own resistor at 2c5d5a6 (``signoff sim signoff/delis.toml model
+--corner tt``, figure vdd_on_v). The switch and reclose benches now hold the
+bias cell itself, and the switch deck gives 2.30 V. The deck ramps vref
+with vdd over 2 us, and the bias currents are vref over the rppd, so early in
+the ramp they lag what the resistor gave. With vref held at 1.2 V, a scratch
+DC sweep at tt gave 90 % of the driver's current at 2.04 V of supply. When
+vref rises with vdd, the power-up hold therefore starts about 0.25 V later in
+the supply ramp than before.
+
+The coarse deck of the same bench stopped with "timestep too small" at node
+vdd. On the 2 uA stand-in it stopped at 29.0 us, in the repeated cuts after
+the slow ramp's trip, with the 3 ns step limit that carried it at 2c5d5a6. On
+the bias cell it stopped at 3.06 us, at the current step. The deck keeps the
+stand-in, because it times no power-up, and a 2.5 ns step limit with KLU
+carries it. The model bench at tt then gave a model agreement of 6.11 %
+(4.35 % at 2c5d5a6, limit 20 %), 10 of 10 repeated events, a coarse trip of
+58.83 mA and a coarse delay of 71.16 ns.
+
+The reclose bench at tt (``signoff sim build/records/records.toml reclose
+--corner tt``, with the records configuration of ``make reclose``) gave a
+release ramp of 5.17 V/us against 5.10 V/us at 2c5d5a6, a recovery of
+1.825 us against 1.834 us and an off-time of 0.987 us against 0.988 us.
+
+11.6 Bias without vref
 ----------------------
 Every bias current is zero until ``vref`` is up. A scratch transient of the
 bias cell at ss, wcs and -40 C, with vdd ramped to 3.0 V in 2 us, reached
