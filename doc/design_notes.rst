@@ -724,7 +724,10 @@ row gives 84.87 degrees at tt.
 The guard bench at tt (``signoff sim signoff/delis.toml guard --corner tt``)
 cleared both events at eab6b73 as at 2c5d5a6. The calibration ended at code 7
 in both, with a crest margin of 70.3 mV against 71.5 mV, a stop of 70.97 ns
-against 72.28 ns and a recovery of 1.78 us against 1.79 us.
+against 72.28 ns and a recovery of 1.78 us against 1.79 us. At ff_hot and
+ss_hot, at fba1a7f, it also cleared both events at code 7, with crest margins
+of 80.3 and 64.2 mV, stops of 60.2 and 83.1 ns and recoveries of 1.55 and
+2.21 us. These two corners were not run at 2c5d5a6 for comparison.
 
 The idle bench at tt gave 46.63 uA against 43.06 uA at 2c5d5a6 (``signoff
 sim signoff/delis.toml idle --corner tt``, limit 50 uA). The bias cell's own
