@@ -729,6 +729,12 @@ ss_hot, at fba1a7f, it also cleared both events at code 7, with crest margins
 of 80.3 and 64.2 mV, stops of 60.2 and 83.1 ns and recoveries of 1.55 and
 2.21 us. These two corners were not run at 2c5d5a6 for comparison.
 
+At ss_cold, at 4444451, the guard bench stopped with "timestep too small" at
+49.5 us in the bench SCR's pnp, between the first and second events, as it
+had at 45.79 us in an earlier run (section 9). The first event was cleared,
+with a crest margin of 96.1 mV, a stop of 63.1 ns and a recovery of 2.04 us,
+but the run gives no figure for the rows. The stop is open.
+
 The idle bench at tt gave 46.63 uA against 43.06 uA at 2c5d5a6 (``signoff
 sim signoff/delis.toml idle --corner tt``, limit 50 uA). The bias cell's own
 branches (reference, amplifier tail and sink reference, about 2.8 uA) and the
