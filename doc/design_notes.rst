@@ -731,7 +731,7 @@ of 80.3 and 64.2 mV, stops of 60.2 and 83.1 ns and recoveries of 1.55 and
 
 At ss_cold, at 4444451, the guard bench stopped with "timestep too small" at
 49.5 us in the bench SCR's pnp, between the first and second events, as it
-had at 45.79 us in an earlier run (section 9). The first event was cleared,
+had at 45.79 us in an earlier run (section 6.8). The first event was cleared,
 with a crest margin of 96.1 mV, a stop of 63.1 ns and a recovery of 2.04 us,
 but the run gives no figure for the rows. The stop is open.
 
