@@ -733,7 +733,10 @@ At ss_cold, at 4444451, the guard bench stopped with "timestep too small" at
 49.5 us in the bench SCR's pnp, between the first and second events, as it
 had at 45.79 us in an earlier run (section 6.8). The first event was cleared,
 with a crest margin of 96.1 mV, a stop of 63.1 ns and a recovery of 2.04 us,
-but the run gives no figure for the rows. The stop is open.
+but the run gives no figure for the rows. The calibrated tap was 0.338 V,
+one code above the 0.302 V of 2c5d5a6, whose run at ss_cold cleared both
+events at code 7 with a crest margin of 64.7 mV. The stop, and the code that
+moved at ss_cold, are open.
 
 The idle bench at tt gave 46.63 uA against 43.06 uA at 2c5d5a6 (``signoff
 sim signoff/delis.toml idle --corner tt``, limit 50 uA). The bias cell's own
