@@ -38,7 +38,10 @@ rlatch     dom latch_drain  20
 * Driver and its inputs
 * ------------------------------------------------------------------------------
 
-xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
+xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose bias vdd vdd_core 0  driver
+
+* the bias cell itself, with its unused sinks on vdd
+xbias      vref bias_ref bias_ref vdd vdd bias vdd 0  bias
 
 * sense path for the coarse trip
 * The header current stands in for the footer's, scaled by the footer ratio

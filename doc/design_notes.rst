@@ -723,3 +723,161 @@ the footer by construction, so the weak latch under the 10 mA load showed
 as about 50 mA of footer current at tt. The reference moved half a code
 lower (section 10.3), and the same bench at tt then cut the latch in 306 ns,
 with a trip of 29.3 mA after the search.
+
+11 Bias
+=======
+
+The comparator, the OTA and the driver take their bias from the bias cell
+(``cells/bias.sp``). An amplifier on an NMOS pair holds ``ref`` at ``vref``
+through an NMOS pass device, so 1 uA flows in a 1.2 Mohm rppd. A PMOS mirror
+of that current gives 2 uA into the driver's NMOS diode, and an NMOS mirror
+sinks 2 uA from each of the PMOS diodes of the comparator and the OTA. With
+no current, ``fb`` sits at vss and the amplifier drives the pass gate high,
+so the loop needs no start-up branch.
+
+11.1 Bias currents that followed the supply
+-------------------------------------------
+Each of the three cells had its own rppd from its diode to a rail, so its
+current was (vdd - Vgs)/R. A scratch ngspice deck of the comparator's branch
+(2200 um rppd under its 2 um x 2 um PMOS diode, tt, the kit's corner
+libraries) gave 1.79, 2.04 and 2.29 uA at 3.0, 3.3 and 3.6 V, a change of
+24 % over the supply range, and the driver's branch 23 %. The bias cell's
+current follows the rppd corner and temperature instead, as the converter's
+gain does. What is left over supply comes from the output resistance of the
+mirrors, whose drains follow vdd.
+
+The bias bench opens the loop with a series source between ``ref`` and
+``fb``, which is a gate, so the break is exact. Its figures are given in the
+following table (``signoff sim signoff/delis.toml bias --corner C`` at commit
+eab6b73, schematic). The change is the largest of the three outputs from 3.0
+to 3.6 V against the value at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - driver source (uA)
+     - comparator and OTA sinks (uA)
+     - change over supply (%)
+     - phase margin (deg)
+     - unity gain (MHz)
+   * - tt
+     - 2.014
+     - 2.078
+     - 1.38
+     - 80.5
+     - 2.66
+   * - ss_hot
+     - 1.792
+     - 1.834
+     - 1.21
+     - 81.6
+     - 1.81
+   * - ff_hot
+     - 2.200
+     - 2.278
+     - 1.22
+     - 78.7
+     - 2.90
+   * - ss_cold
+     - 1.843
+     - 1.892
+     - 1.51
+     - 82.0
+     - 2.33
+
+Scratch ngspice decks of the cell before its estimated wire loads were added
+covered tt, ss with wcs passives and ff with bcs passives, each at -40, 27
+and 125 C. At 3.3 V they gave 1.79 to 2.26 uA from the driver source, 1.84
+to 2.34 uA from the sinks and 79.4 to 82.5 degrees of margin. At tt the sinks
+moved from 2.10 uA at -40 C to 2.03 uA at 125 C.
+
+11.2 Bias bench measures lost
+-----------------------------
+The first bias bench printed empty supply figures. The DC sweep from 3.0 to
+3.6 V in 50 mV steps ended just short of 3.6 V in floating point, so the
+measures at 3.6 V failed, and the placeholders that were to catch a failed
+measure had been set before the sweep, in the plot of the operating point,
+which the sweep's new plot does not see. The sweep now runs from 2.95 to
+3.65 V, and the placeholders are set after each analysis.
+
+11.3 Bench stand-in in the supply current
+-----------------------------------------
+The cell benches feed ``pbias`` from a stand-in in
+``benches/include/bias.sp``, an ideal 2 uA source into an NMOS mirror sized
+as the bias cell's, so the sink falls to zero at zero volts. Its first version
+drew the reference from vdd, which added 2 uA that the comparator does not
+draw to the comparator bench's quiescent current. The reference now runs from
+vss. The driver's benches feed its diode from an ideal 2 uA source on vdd,
+which the driver's own resistor drew before.
+
+11.4 Cells on the new bias
+--------------------------
+The drawn comparator at tt (``signoff sim signoff/drawn.toml comparator
+--corner tt``, extracted) gave these figures at commit 2c5d5a6, with its own
+resistor, and at eab6b73, on the stand-in: hysteresis 17.65 and 17.81 mV,
+offset -10.50 and -10.56 mV, delays at 10, 20 and 50 mV of 19.60, 14.64 and
+9.84 ns against 19.36, 14.47 and 9.72 ns, crest excess 33.75 and 33.48 mV,
+quiescent current 22.79 and 23.14 uA. The sense loop's margin is 84.87
+degrees at 45 mA and 81.68 degrees at 150 mA at tt, and 85.06 and 81.93
+degrees at ss_cold (``signoff sim signoff/delis.toml loop``). The drawn loop
+row gives 84.87 degrees at tt.
+
+The guard bench at tt (``signoff sim signoff/delis.toml guard --corner tt``)
+cleared both events at eab6b73 as at 2c5d5a6. The calibration ended at code 7
+in both, with a crest margin of 70.3 mV against 71.5 mV, a stop of 70.97 ns
+against 72.28 ns and a recovery of 1.78 us against 1.79 us. At ff_hot and
+ss_hot, at fba1a7f, it also cleared both events at code 7, with crest margins
+of 80.3 and 64.2 mV, stops of 60.2 and 83.1 ns and recoveries of 1.55 and
+2.21 us. These two corners were not run at 2c5d5a6 for comparison.
+
+At ss_cold, at 4444451, the guard bench stopped with "timestep too small" at
+49.5 us in the bench SCR's pnp, between the first and second events, as it
+had at 45.79 us in an earlier run (section 6.8). The first event was cleared,
+with a crest margin of 96.1 mV, a stop of 63.1 ns and a recovery of 2.04 us,
+but the run gives no figure for the rows. The calibrated tap was 0.338 V,
+one code above the 0.302 V of 2c5d5a6, whose run at ss_cold cleared both
+events at code 7 with a crest margin of 64.7 mV. The stop, and the code that
+moved at ss_cold, are open.
+
+The idle bench at tt gave 46.63 uA against 43.06 uA at 2c5d5a6 (``signoff
+sim signoff/delis.toml idle --corner tt``, limit 50 uA). The bias cell's own
+branches (reference, amplifier tail and sink reference, about 2.8 uA) and the
+2 % higher bias of the comparator and the OTA at tt account for the rise.
+
+11.5 Driver benches and the power-up
+------------------------------------
+The switch deck of the model bench first fed the driver's diode from an ideal
+2 uA source on vdd. That source holds its current at any supply, so the
+power-up hold began timing at 1.59 V of supply, against 2.05 V with the
+driver's own resistor at 2c5d5a6 (``signoff sim signoff/delis.toml model
+--corner tt``, figure vdd_on_v). The switch and reclose benches now hold the
+bias cell itself, and the switch deck gives 2.30 V. The deck ramps vref
+with vdd over 2 us, and the bias currents are vref over the rppd, so early in
+the ramp they lag what the resistor gave. With vref held at 1.2 V, a scratch
+DC sweep at tt gave 90 % of the driver's current at 2.04 V of supply. When
+vref rises with vdd, the power-up hold therefore starts about 0.25 V later in
+the supply ramp than before.
+
+The coarse deck of the same bench stopped with "timestep too small" at node
+vdd. On the 2 uA stand-in it stopped at 29.0 us, in the repeated cuts after
+the slow ramp's trip, with the 3 ns step limit that carried it at 2c5d5a6. On
+the bias cell it stopped at 3.06 us, at the current step. The deck keeps the
+stand-in, because it times no power-up, and a 2.5 ns step limit with KLU
+carries it. The model bench at tt then gave a model agreement of 6.11 %
+(4.35 % at 2c5d5a6, limit 20 %), 10 of 10 repeated events, a coarse trip of
+58.83 mA and a coarse delay of 71.16 ns.
+
+The reclose bench at tt (``signoff sim build/records/records.toml reclose
+--corner tt``, with the records configuration of ``make reclose``) gave a
+release ramp of 5.17 V/us against 5.10 V/us at 2c5d5a6, a recovery of
+1.825 us against 1.834 us and an off-time of 0.987 us against 0.988 us.
+
+11.6 Bias without vref
+----------------------
+Every bias current is zero until ``vref`` is up. A scratch transient of the
+bias cell at ss, wcs and -40 C, with vdd ramped to 3.0 V in 2 us, reached
+1.8 uA 0.84 us after the ramp and overshot to 1.98 uA. With ``vref`` 10 us
+late the outputs stayed at zero until it rose. The guard therefore needs
+``vref`` with ``vdd``, as the ladder's thresholds did already. No whole-circuit bench with
+``vref`` late has been run.
