@@ -23,13 +23,19 @@ on every reclose.
 At boot a small controller in the 1.2 V logic (``rtl/calibration.sv``)
 searches the lowest threshold code that does not trip on the domain's own
 switching current, adds two codes and holds the result. The threshold then
-sits just above the domain's normal activity.
+sits just above the domain's normal activity. During the search mask holds
+the header on, and a coarse trip in the driver cuts a latch all the same. It
+compares the same filtered sense voltage with a fixed point of the ladder, so
+it fires near 57 mA of domain current at tt whatever the code.
 
 2 Block diagram
 ===============
 
 The signal path is drawn below. Every analog block is a SPICE subcircuit of
 its own on the kit's sg13_hv devices, rppd resistors and cmim capacitors.
+The drawing leaves out two connections. The bias cell feeds the comparator,
+the OTA and the driver from ``vref``, and the driver's coarse pair also
+takes ``vsense`` and the ladder's coarse point ``vcoarse``.
 
 ::
 
@@ -54,29 +60,36 @@ The blocks are listed in the table below.
    * - block
      - function
    * - bias
-     - holds ``vref`` across a 1.2 Mohm rppd and mirrors that current into
-       2 uA for the OTA, the comparator and the driver, so the bias does
-       not follow ``vdd``
+     - holds ``vref`` across a 1.2 Mohm rppd (1 uA at typical) and mirrors
+       that current into a 2 uA source for the driver and 2 uA sinks for the
+       comparator and the OTA, so the bias follows the rppd corner and not
+       ``vdd``
    * - footer
      - 2000 main and 2 sense fingers of sg13_hv_nmos, gates at ``vdd``
    * - ota
      - holds the sense drain at the footer drain through an NMOS pass device
    * - converter
-     - mirrors the sense current into an rppd resistor (20 mV per mA of
-       domain current) and filters it (40 ns)
+     - mirrors the sense current 1:1 into a 10 kohm rppd (10 mV per mA of
+       domain current) and filters it through 30 kohm and 1 pF (40 ns); a
+       shunt lowers the gain to 0.75 from the cut to the final pull-down
    * - ladder
-     - 32 rppd taps from ``vref`` with a five-level decoder, 27.7 mV a step
+     - rppd string from ``vref`` with 32 taps at 0.05 V + k x 36 mV and a
+       five-level NMOS tree decoder; a fixed coarse point half a code below
+       tap 15 (0.572 V) feeds the driver
    * - comparator
-     - PMOS input pair on rhigh loads, two more pairs and a gain stage,
-       hysteresis from a current steered by the third stage
+     - PMOS input pair at 8 uA on rppd loads, a second PMOS pair at 5 uA
+       with NMOS mirror loads, and an output inverter; about 1.2 uA switched
+       into the first stage once it has tripped gives hysteresis below the
+       rising point
    * - driver
      - gate pull-up, RC one-shot of about 1 us, three-step soft release,
-       mask qualification, coarse trip on the unfiltered sense current that
-       mask cannot hold off, trip and armed flags on ``vdd_core``
+       mask qualification, coarse trip, and trip and armed flags on
+       ``vdd_core``; the coarse trip is a PMOS pair that compares
+       ``vsense`` with the ladder's coarse point and lifts mask
    * - header
      - 18 units of 100 um sg13_hv_pmos and one diode-connected replica unit
    * - level_shifter
-     - 1.2 V to ``vdd``, settles to the reset pattern without ``vdd_core``
+     - 1.2 V to ``vdd``, settles to code 10 and mask 0 without ``vdd_core``
 
 3 Pins
 ======
@@ -156,7 +169,7 @@ clock with an asynchronous active-low reset.
      - flags of the guard, each through two flip-flops
    * - ``code[4:0]``, ``mask``
      - output
-     - to the guard's level shifters (reset pattern: code 16, mask 0)
+     - to the guard's level shifters (after reset: code 10, mask 0)
    * - ``done``
      - output
      - 1 once the calibration has ended, with or without success
