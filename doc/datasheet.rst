@@ -225,8 +225,8 @@ The corners are those of the specification:
 ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot, and the coarse
 trip, from ``signoff sim`` at bcfaaa4), on transistors: the
 footer, OTA, converter, comparator and header from their extracted layouts
-(capacitance only, fingers merged), and the ladder, the driver and the level
-shifters from the schematic with estimated wire loads. signoff labels such
+(capacitance only, fingers merged), and the bias cell, the ladder, the driver
+and the level shifters from the schematic with estimated wire loads. signoff labels such
 mixed figures "on the schematic". The calibration logic runs as RTL in
 Icarus inside ngspice. Each figure is from the named bench of
 ``benches/``. The plots are drawn by ``make plots`` from the plot benches of
@@ -348,14 +348,23 @@ run at commit 27e9eb5.
      - 23.0
      - 25.7
      - core_first
-   * - trip current, reset code 16
-     - before calibration
+   * - trip current, reset code 10
+     - before calibration, also the fallback code
      - reported
      - mA
-     - 33.7
-     - 31.3
-     - 30.6
-     - 36.6
+     -
+     -
+     -
+     -
+     - trip
+   * - trip current, design band
+     - as the calibrated trip, and over 20 seeds at ss_hot
+     - 24 to 40
+     - mA
+     -
+     -
+     -
+     -
      - trip
    * - quiescent current
      - zero domain load
@@ -375,15 +384,88 @@ run at commit 27e9eb5.
      - 84.5
      - 84.7
      - loop
+   * - sense loop phase margin, latch
+     - 100 and 150 mA domain current
+     - at least 45
+     - deg
+     -
+     -
+     -
+     -
+     - loop
+   * - coarse trip
+     - first cut of a slow load ramp, code 31, mask 1
+     - 50 to 65
+     - mA
+     -
+     -
+     -
+     -
+     - coarse
+   * - coarse cut
+     - step from 10 to 100 mA, mask 1, to header current below 1 mA
+     - at most 1000
+     - ns
+     -
+     -
+     -
+     -
+     - coarse
+   * - coarse cuts on the workload
+     - 100 cycles of the boot workload, code 0, mask 1
+     - at most 0
+     - cuts
+     -
+     -
+     -
+     -
+     - coarse
+   * - latch stop in the search
+     - weak SCR card triggered 8 us into the calibration search
+     - at most 1000
+     - ns
+     -
+     -
+     -
+     -
+     - search_latch
+   * - trip current after that search
+     - static, at the code the search ends with
+     - 22 to 45
+     - mA
+     -
+     -
+     -
+     -
+     - search_latch
+   * - bias loop phase margin
+     - bias cell's reference loop opened at ``fb``
+     - at least 45
+     - deg
+     -
+     -
+     -
+     -
+     - bias
+   * - bias change over supply
+     - largest output change from 3.0 to 3.6 V against 3.3 V
+     - at most 3
+     - %
+     -
+     -
+     -
+     -
+     - bias
 
 Over 20 fixed mismatch seeds of the trip bench, the calibrated trip is
 24.24 to 25.67 mA at tt and 22.21 to 23.24 mA at ss_hot, and the crest
-margin 31.9 to 72.3 mV at tt and 33.0 to 69.6 mV at ss_hot. The coarse trip
-is 68.3, 53.9, 55.1 and 85.1 mA of domain current at tt, ss_cold, ss_hot and
-ff_hot (coarse bench), and cuts a 10 to 100 mA step under mask in 49 to
-121 ns. A latch triggered 8 us into the calibration search is cut in 72 to
-83 ns, and the search that follows ends with a static trip of 23.0 to
-25.7 mA over the four corners (search_latch bench).
+margin 31.9 to 72.3 mV at tt and 33.0 to 69.6 mV at ss_hot.
+
+The coarse trip is a fixed voltage, the ladder's coarse point of 0.572 V,
+over the same sense gain as the calibrated trip, so it follows the converter
+and not the code. The search-latch bench triggers the weak bench SCR card
+(section 4.3) 8 us into the search, which leaves the latch just above the
+coarse trip with the 10 mA load.
 
 The static trip against the code, at tt, from DC sweeps of the sense path
 and of the ladder taps (``make plots``; the comparator's offset and
@@ -404,8 +486,13 @@ tt (``make plots``):
 The benches' SCR (``benches/include/scr.sp``) stands in for the parasitic
 one: a vertical pnp and a lateral npn on Gummel-Poon cards of the bench's
 own, with 15 ohm well and 25 ohm substrate resistors, triggered by a current
-pulse out of its n-well. Its figures are
-conditions of the guard's figures, not properties of the guard.
+pulse out of its n-well. The substrate resistor returns to a substrate tie
+at bench ground, not through the footer. A weak card (``bench_scr_weak``)
+differs only in its anode resistor, which follows ``vdd`` and temperature so
+that the latched current stays at 60 to 70 mA. At -40 C it cannot latch
+below its holding current of about 78 mA (design notes, section 10.5), so
+its row leaves out ss_cold, which stands in ``signoff/pending``. The SCR's
+figures are conditions of the guard's figures, not properties of the guard.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +514,11 @@ conditions of the guard's figures, not properties of the guard.
      - 1.7 to 2.1
      - V
      - 1.62 at tt, missed
+   * - weak card current latched, header held closed, tt, ss_hot and
+       ff_hot
+     - 60 to 70
+     - mA
+     -
 
 4.4 Model, logic and flow
 -------------------------
@@ -471,11 +563,13 @@ conditions of the guard's figures, not properties of the guard.
 5 Calibration sequence
 ======================
 
-The controller waits after reset until the guard reports itself armed, so a
-power-up hold of the one-shot is never read as a trip. It then sets mask to
-1, which holds the header on whatever the one-shot does, and runs a
-successive approximation over the five code bits while the domain runs its
-boot workload (10 mA DC and 40 mA pulses of 20 ns every 100 ns).
+After reset the controller drives code 10 with mask 0, the same pattern
+that the level shifters settle to without ``vdd_core``. It waits until the
+guard reports itself armed, so a power-up hold of the one-shot is never read
+as a trip. It then sets mask to 1, which holds the header on whatever the
+comparator does, and runs a successive approximation over the five code
+bits from code 16 while the domain runs its boot workload (10 mA DC and
+40 mA pulses of 20 ns every 100 ns).
 
 Each trial sets the code and waits at least 16 clock cycles, and then until
 the synchronised trip has been low for four cycles. A wait that reaches 30
@@ -491,8 +585,8 @@ armed.
 A single spurious trip can only add a kept bit, and the code kept then no
 longer trips, so a clean check trial, or a final trial that trips, starts
 the search again from the top bit. A latch during the search is cut by the
-driver's coarse trip, which mask cannot hold off, and a real cut takes
-``armed`` low. The controller then abandons the search, sets code 31 and
+driver's coarse trip, which mask cannot hold off, once the footer carries
+more than about 57 mA at tt, and a real cut takes ``armed`` low. The controller then abandons the search, sets code 31 and
 waits up to 10 us for ``armed`` and a quiet trip flag before it searches
 again. At most two searches are repeated. Each costs about 20 us.
 
@@ -502,8 +596,9 @@ the last trial, so the controller holds mask for a settle at code 10 (at
 least 16 cycles and then a quiet trip flag, at most 30 cycles) before it
 releases it. The static trip of code 10 is estimated at about 36 mA at
 ss_hot, 40 mA at tt and 43 mA at ff_hot from the ladder tap (0.41 V) and
-the sense gain (10 mV per mA of domain current). It has not been measured
-by sign-off yet. The coarse trip stays active at every code and under mask.
+the sense gain (10 mV per mA of domain current). Code 10 is also the reset
+code, so the trip bench reports its static trip before calibration
+(section 4.2). The coarse trip stays active at every code and under mask.
 
 The exits of the calibration are listed below.
 
