@@ -823,7 +823,7 @@ the bench SCR is used. Its ports are:
      - interface supply at the bench source, V; it may ramp
    * - ``core_on``
      - logic in
-     - ``vdd_core`` present; without it the code is 16 and mask 0
+     - ``vdd_core`` present; without it the code is 10 and mask 0
    * - ``code[4:0]``, ``mask``
      - logic in
      - from the calibration controller
@@ -874,16 +874,25 @@ coarse event lifts mask until the next full close. ``trip`` is the hold of
 the one-shot, and ``armed`` the final pull-down, which a trip under mask
 leaves set.
 
+The coarse term stands in for the driver's coarse pair, which compares the
+filtered sense voltage with the ladder's coarse point. The coarse deck
+measures the footer current and the delay at which the pair starts the
+one-shot, and the model takes the two as ``COARSE_MA`` and ``COARSE_NS``.
+
 8.3 Parameters
 --------------
 
 The command bench ``model`` (``model/run.py``) simulates the ladder,
-sense path, comparator, switch and SCR decks of ``benches/model`` on the
+sense, comparator, coarse, switch and SCR decks of ``benches/model`` on the
 corner's netlist, with the drawn core and header, fits each parameter, runs
 the model, and compares its trip time with one latch event on the whole
-guard at the same corner and code 9. The defaults are its figures at tt
-(``signoff sim`` of the model bench at tt, commit b3d8fca); the other
-corners' figures are printed by the same bench.
+guard (the event deck) at the same corner and code 9. The defaults in
+``model/delis_model.sv`` are its figures at tt (``signoff sim`` of the model
+bench at tt, commit b3d8fca). They describe the circuit of that commit,
+with the converter at 20 mV per mA, the ladder in 27.7 mV codes, the
+four-stage comparator, the coarse leg on the unfiltered sense current and
+the driver biased by its own resistor. The bench fits the current circuit's
+set at each corner, runs the model with it and prints it.
 
 .. list-table::
    :header-rows: 1
@@ -1029,8 +1038,9 @@ project.
 - **Threshold margin at the slow hot corner.** The calibrated trip is lowest
   at ss_hot, 22.7 mA against the lower limit of 22 mA, and 22.02 mA in the
   worst of 20 mismatch seeds there (``make mismatch``, commit be43296). The
-  calibration adds two codes of 27.7 mV to the lowest clean code, so the
-  trip follows the boot workload rather than a fixed current.
+  calibration adds two codes of 36 mV, about 3.6 mA of domain current each,
+  to the lowest clean code, so the trip follows the boot workload rather
+  than a fixed current.
 - **Threshold over mismatch at tt.** One of the 20 mismatch seeds of the
   trip bench at tt stops in the simulator before its figure (section 4);
   its threshold is unknown.
@@ -1046,10 +1056,15 @@ project.
   conducting after the header opens. A real domain's n-well diodes clamp it
   near -0.6 V. The model holds the domain at 0 V instead.
 - **Power-up.** The one-shot holds the header open for its off-time once
-  ``vdd`` passes about 1.6 V, and ``trip`` reads 1 meanwhile (about 0.8 to
-  1.7 us into the supply ramp of the calibration plot at tt). The
-  controller waits for ``armed``, so it never reads this as a trip; other
-  logic reading ``trip`` must do the same.
+  ``vdd`` is high enough for the driver's bias, and ``trip`` reads 1
+  meanwhile. The bias follows ``vref`` over an rppd, so the hold starts
+  later in the supply ramp than with the driver's earlier resistor bias
+  (design notes, section 11.5). The controller waits for ``armed``, so it
+  never reads this as a trip. Other logic reading ``trip`` must do the
+  same.
+- **Reference.** Every bias current is zero until ``vref`` is up, so
+  ``vref`` must come up with ``vdd``, as the ladder's thresholds need it
+  already. No bench of the whole guard with ``vref`` late has been run.
 - **Current outside the footer.** The sense fingers see only the current
   that returns from the domain through the footer. Current that leaves the
   domain by another path is not sensed: a trigger's own current into
@@ -1057,13 +1072,18 @@ project.
   chip's substrate. The guard therefore trips on, and cuts, the latch's
   anode-to-cathode current that returns through the footer and not those
   currents, and a latch whose current leaves mostly by the other paths is
-  cut later or not at all.
-- **Mask.** While mask is 1 the header stays on whatever the current; a
-  latch during the calibration is not cut until mask falls.
+  cut later or not at all. In the search-latch bench at tt, about 25 mA of
+  the weak card's 75 mA latch left through its substrate resistor to the
+  substrate tie, so the footer saw the load and the rest, about 50 mA
+  (design notes, section 10.7).
+- **Mask.** While mask is 1 the comparator cannot open the header. Only the
+  coarse trip, near 57 mA of footer current at tt, cuts under mask, so a
+  latch during the calibration that leaves less than that in the footer is
+  cut only when mask falls at the end of the search.
 - **Views.** The footer, OTA, converter, comparator and header simulate from
-  their extracted layouts. The ladder, the driver and the level shifters
-  are schematic, and the wires between the blocks estimated loads, until
-  they are drawn.
+  their extracted layouts. The bias cell, the ladder, the driver and the
+  level shifters are schematic, and the wires between the blocks estimated
+  loads, until they are drawn.
 - **Model.** The model has no mismatch, and it carries one corner's
   parameters at a time: the defaults are tt, and the model bench prints the
   other corners' sets. It steps at a fixed 0.25 ns, so edges shorter than
