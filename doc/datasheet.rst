@@ -1072,10 +1072,11 @@ project.
   chip's substrate. The guard therefore trips on, and cuts, the latch's
   anode-to-cathode current that returns through the footer and not those
   currents, and a latch whose current leaves mostly by the other paths is
-  cut later or not at all. In the search-latch bench at tt, about 25 mA of
-  the weak card's 75 mA latch left through its substrate resistor to the
-  substrate tie, so the footer saw the load and the rest, about 50 mA
-  (design notes, section 10.7).
+  cut later or not at all. In the search-latch bench at tt the header
+  carried about 75 mA with the weak card latched and the 10 mA load, and
+  about 25 mA of it left through the card's substrate resistor to the
+  substrate tie, so the footer saw about 50 mA (design notes, section
+  10.7).
 - **Mask.** While mask is 1 the comparator cannot open the header. Only the
   coarse trip, near 57 mA of footer current at tt, cuts under mask, so a
   latch during the calibration that leaves less than that in the footer is
