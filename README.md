@@ -8,9 +8,13 @@ guard opens the PMOS header within tens of nanoseconds, holds it open for
 about 1 us while the 1 nF domain capacitor discharges into the SCR, and then
 recloses softly, so the domain resets itself with no host action. At boot a
 SystemVerilog controller searches the threshold code that sits just above the
-domain's own switching current, with the header masked on. A coarse trip on
-the unfiltered sense current, near 68 mA at tt, cuts a latch that begins
-during that search, and the controller then searches again.
+domain's own switching current, with the header masked on. A coarse trip in
+the driver compares the same filtered sense voltage with a fixed point of the
+threshold ladder, half a code below tap 15, so it cuts near 57 mA of footer
+current at tt whatever the code. It cuts a latch that begins during the
+search, and the controller then searches again. The threshold chain runs at
+10 mV per mA of domain current into 32 ladder taps of 36 mV, and a bias cell
+feeds the comparator, the OTA and the driver from `vref`.
 
 ```
   vdd ──┬──────────────────────────────────────────────────────────────┐
@@ -26,9 +30,11 @@ during that search, and the controller then searches again.
   vss ─────────┘
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_hv
-MOS devices, rppd resistors and cmim capacitors, in `cells/`. The top cell
-`cells/delis.sp` only wires them. The calibration logic is in `rtl/` and runs
+The drawing leaves out the bias cell and the driver's coarse inputs,
+`vsense` and the ladder's coarse point `vcoarse`. Every analog block is a
+hand-written SPICE subcircuit on the kit's sg13_hv MOS devices, rppd
+resistors and cmim capacitors, in `cells/`. The top cell `cells/delis.sp`
+only wires them. The calibration logic is in `rtl/` and runs
 inside ngspice through d_cosim with Icarus.
 
 The datasheet, with the pins, the electrical characteristics, the timing,
@@ -38,11 +44,14 @@ the calibration sequence, the layout, the model's use and the limits, is
 ## Results
 
 The table gives the figures of `signoff run signoff/delis.toml` in `.ci/run`
-of commit ed32f8a, in a fresh clone with an empty HOME on 8 cores. The
+of commit ed32f8a, in a fresh clone with an empty HOME on 8 cores. That
+commit predates the current threshold chain, comparator, coarse trip and
+bias cell, so the figures are those of the earlier circuit. Rows added
+since, and rows whose limit or condition has changed, carry no figure. The
 footer, OTA, converter, comparator and header simulate from their extracted
-layouts. The ladder, driver and level shifters, and the wires between the
-blocks, are still the schematic with estimated loads, so signoff labels
-every row of the whole guard "on the schematic". The model, logic and flow
+layouts. The bias cell, ladder, driver and level shifters, and the wires
+between the blocks, are still the schematic with estimated loads, so signoff
+labels every row of the whole guard "on the schematic". The model, logic and flow
 rows come from their own command benches. That run ended SIGNOFF FAIL on
 three benches that stopped in the simulator or read too early: the model's
 switch deck, the coarse bench's workload run at ff_hot and the core-first
@@ -53,6 +62,7 @@ lead 7u, coarse at the four corners).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
+| function_typical (latch events cleared at tt, of two) | at least 2 | 2 | | | | met |
 | function (latch events cleared, of two) | at least 2 | 2 | 2 | 2 | 2 | met |
 | latch_stop (ns) | at most 1000 | 74.8 | 95.2 | 89.8 | 59.0 | met |
 | latch_stop_fast (ns, stretch) | at most 300 | 74.8 | 95.2 | 89.8 | 59.0 | met |
@@ -61,13 +71,17 @@ lead 7u, coarse at the four corners).
 | normal_drop (mV at 10 mA) | at most 120 | 41.4 | 46.1 | 66.3 | 41.7 | met |
 | threshold (mA, calibrated, static) | 22 to 45 | 25.2 | 23.5 | 23.0 | 25.7 | met |
 | threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 24.24 to 25.67 | | | | met |
-| threshold_uncalibrated (mA, code 16, reported) | none | 33.7 | 31.3 | 30.6 | 36.6 | reported |
-| threshold_uncalibrated_mismatch (mA, 20 seeds at tt, reported) | none | 27.28 to 40.28 | | | | reported |
+| threshold_uncalibrated (mA, reset code 10, reported) | none | | | | | not in that run |
+| threshold_uncalibrated_mismatch (mA, reset code 10, 20 seeds at tt, reported) | none | | | | | not in that run |
 | quiescent (uA, zero load) | at most 50 | 41.1 | | | | met |
 | scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | | met |
 | scr_latches (mA) | at least 60 | 120.4 | 99.2 | 101.6 | 141.1 | met |
 | scr_holding (V, stretch) | 1.7 to 2.1 | 1.62 | | | | missed |
+| scr_weak_latched (mA, weak card, header held closed, own row) | 60 to 70 | | | | | not in that run |
 | sense_loop_margin (deg, 2 to 45 mA) | at least 45 | 84.5 to 97.8 over all corners | | | | met |
+| sense_loop_margin_latch (deg, 100 and 150 mA, own row) | at least 45 | | | | | not in that run |
+| bias_loop_margin (deg, bias cell's reference loop, own row) | at least 45 | | | | | not in that run |
+| bias_supply (%, largest bias change from 3.0 to 3.6 V, own row) | at most 3 | | | | | not in that run |
 | model_agreement (%, trip time against the transistors) | at most 20 | 0.28 (b3d8fca) | | | | met |
 | model_repeated (events cleared by the model, of ten) | at least 10 | 10 (b3d8fca) | | | | met |
 | logic_bench (failures) | at most 0 | 0 | | | | met |
@@ -80,11 +94,13 @@ lead 7u, coarse at the four corners).
 | core_first_trip (mA, vdd_core 3 and 7 us ahead, own row) | 22 to 45 | 25.2, 25.2 | 23.5, 23.5 (7 us: bcfaaa4) | 23.0, 23.0 (7 us: bcfaaa4) | 25.7, 25.7 | met |
 | event_latched (mA of SCR current before the cut, own row) | at least 60 | 87.1 | 62.0 | 77.6 | 114.0 | met |
 | threshold_mismatch_ss_hot (mA, 20 seeds at ss_hot, own row) | 22 to 45 | | | 22.21 to 23.24 | | met |
+| calibrated_trip_band (mA, calibrated, static, own row) | 24 to 40 | | | | | not in that run |
+| calibrated_trip_band_mismatch_ss_hot (mA, 20 seeds at ss_hot, own row) | 24 to 40 | | | | | not in that run |
 | crest_margin (mV, own row) | at least 27 | 55.7 | 42.8 | 48.8 | 39.9 | met |
 | crest_margin_mismatch_ss_hot (mV, 20 seeds at ss_hot, own row) | at least 27 | | | 33.0 to 69.6 | | met |
-| search_latch_stop (ns, n-well trigger 8 us into the search, own row) | at most 1000 | 75.9 | 83.2 | 82.5 | 72.2 | met |
-| search_latch_trip (mA, static trip after that calibration, own row) | 22 to 45 | 25.3 | 23.5 | 23.0 | 25.7 | met |
-| coarse_trip (mA, own row, bcfaaa4) | 50 to 90 | 68.3 | 53.9 | 55.1 | 85.1 | met |
+| search_latch_stop (ns, weak card triggered 8 us into the search, own row) | at most 1000 | | | | | not in that run |
+| search_latch_trip (mA, static trip after that calibration, own row) | 22 to 45 | | | | | not in that run |
+| coarse_trip (mA, slow ramp at code 31 under mask, own row) | 50 to 65 | | | | | not in that run |
 | coarse_cut (ns, 10 to 100 mA step under mask, own row, bcfaaa4) | at most 1000 | 62.9 | 49.1 | 58.1 | 121.5 | met |
 | coarse_quiet (cuts in 100 workload cycles under mask, own row, bcfaaa4) | at most 0 | 0 | 0 | 0 | 0 | met |
 
@@ -94,8 +110,9 @@ flow times its slow and fast corners itself. The datasheet,
 conditions. Two planted faults of the guard's configuration were caught in
 that run (one_code_margin and restart_keeps_bits). signoff refused the other
 two (long_timer and wide_coarse_leg), because their rows had no value without
-the fault in that run. On the patch, the coarse bench at tt gave
-coarse_ma = 27.7 mA (`signoff sim`), outside the coarse_trip row.
+the fault in that run. wide_coarse_leg went with the coarse leg it widened,
+and coarse_wrong_tap stands in its place (the faults are listed under
+Drawn blocks below).
 
 ## Margins
 
@@ -111,12 +128,12 @@ the limit, from the same runs.
 | normal_drop | at most 120 mV | 66.3 mV | ss_hot | 53.7 mV |
 | threshold | 22 to 45 mA | 23.0 mA | ss_hot | 1.0 mA |
 | threshold over mismatch | 22 to 45 mA | 22.21 mA | ss_hot, seed 19 (tt seeds 24.24 to 25.67 mA) | 0.21 mA |
-| calibrated trip, design target | 24 to 40 mA | 22.21 mA | ss_hot seeds 22.21 to 23.24 mA and ss_cold 23.5 mA below 24; tt 25.2, ff_hot 25.7, tt seeds 24.24 to 25.67 | missed at ss_hot and ss_cold by up to 1.8 mA |
+| calibrated_trip_band (own row since) | 24 to 40 mA | 22.21 mA | ss_hot seeds 22.21 to 23.24 mA and ss_cold 23.5 mA below 24; tt 25.2, ff_hot 25.7, tt seeds 24.24 to 25.67 | missed at ss_hot and ss_cold by up to 1.8 mA |
 | crest_margin | at least 27 mV | 39.9 mV | ff_hot | 12.9 mV |
 | crest margin over mismatch | at least 27 mV | 31.9 mV | tt, seed 18 (ss_hot seeds 33.0 to 69.6 mV) | 4.9 mV |
-| search_latch_stop | at most 1000 ns | 83.2 ns | ss_cold | 917 ns |
-| search_latch_trip | 22 to 45 mA | 23.0 mA | ss_hot | 1.0 mA |
-| coarse_trip | 50 to 90 mA | 53.9 mA | ss_cold (85.1 at ff_hot) | 3.9 mA |
+| search_latch_stop, weak card | at most 1000 ns | | | |
+| search_latch_trip, weak card | 22 to 45 mA | | | |
+| coarse_trip | 50 to 65 mA | | | |
 | quiescent | at most 50 uA | 41.1 uA | tt | 8.9 uA |
 | scr_latches | at least 60 mA | 99.2 mA | ss_cold | 39.2 mA |
 | event_latched | at least 60 mA | 62.0 mA | ss_cold | 2.0 mA |
@@ -126,10 +143,12 @@ the limit, from the same runs.
 | flow_slack_fast | at least 0 ns | 0.11 ns | fast, hold | 0.11 ns |
 
 The crest margin is the calibrated tap minus the boot workload's crest at
-the comparator input. The calibrated trip misses the 24 to 40 mA design
-target (not a row of the specification) at ss_cold and ss_hot, where the
-sense gain and the ladder leave 23.0 to 23.5 mA two codes above the
-workload's crest. `make drift` in the same clone applied the code
+the comparator input. In that run the calibrated trip missed the 24 to
+40 mA design band at ss_cold and ss_hot, where the sense gain and the
+27.7 mV ladder left 23.0 to 23.5 mA two codes above the workload's crest.
+The threshold chain has since moved to 10 mV per mA and 36 mV codes, so
+two codes are about 6.4 mA at ss_hot (design notes, section 10.1), and the
+band is an own row of sign-off. `make drift` in the same clone applied the code
 calibrated at ss_cold (10) at ss_hot and the code calibrated at tt (10) at
 ff_hot, and neither opened the header in 100 workload cycles
 (`doc/design_review.rst`, section 4). The 20 seeds at ff_hot of
@@ -201,13 +220,15 @@ without contacts, which LVS of the OTA catches, and a header of two units a
 row in the schematic and the drawing, which the drawn_drop row catches at
 ss_hot.
 
-Four more are listed in `signoff/delis.toml`: the calibration adding one
-code to the lowest clean code instead of two, and a restarted search that
-keeps the bits of the abandoned one, which the logic_bench row catches; the
-one-shot's timer resistor ten times longer, which moves the off-time that
-the model takes and fails the model_repeated row; and the coarse trip's leg
-as wide as the converter's whole mirror diode, which brings the coarse trip
-down to about 28 mA and fails the coarse_trip row.
+Four more are listed in `signoff/delis.toml`. They are given in the
+following table.
+
+| fault | change | caught by |
+|---|---|---|
+| one_code_margin | the calibration adds one code to the lowest clean code instead of two | logic_bench |
+| restart_keeps_bits | a restarted search keeps the bits of the abandoned one | logic_bench |
+| long_timer | the one-shot's timer resistor is ten times longer, so the domain comes back later than the 5 us that the model bench allows | model_repeated |
+| coarse_wrong_tap | the ladder's generator takes the coarse point from the middle of unit 7 instead of unit 15, 0.28 V instead of 0.57 V, so the coarse trip fires at about half its current | coarse_trip, below its 50 mA |
 
 ## Commands
 
