@@ -197,6 +197,11 @@ which ended SIGNOFF PASS with both planted faults caught.
 | core, the four cells above | 20945.8 |
 | header unit array, 18 units and the replica | 2632.3 |
 
+The converter, OTA and comparator have been redrawn since that run, for the
+new converter gain, the two-stage comparator and the bias cell, so their
+areas differ. Section 7.1 of the datasheet gives the areas of the LVS check
+at commit eab6b73.
+
 The same run gives these rows of the drawn blocks.
 
 | row | limit | worst | where |
@@ -204,6 +209,7 @@ The same run gives these rows of the drawn blocks.
 | drawn_loop_margin (deg, 2, 10 and 45 mA) | at least 45 | 84.5 | ss_hot, 45 mA |
 | drawn_drop (mV at 10 mA DC) | at most 120 | 66.2 | ss_hot |
 | header_area (um2, reported) | none | 2632.3 | |
+| comparator_hysteresis (mV, extracted comparator through the filter and the tap's source impedance, own row) | 10 to 30 | | not in that run |
 
 The drawn core, from `doc/plot_layout.py`:
 
