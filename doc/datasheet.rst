@@ -1020,10 +1020,12 @@ At tt the model cuts the header 52.50 ns after the trigger against
 
 ``tests/calibration_model_tb.sv`` runs ``rtl/calibration.sv`` around the
 model and checks the calibrated code against the lowest clean code found by
-probing the model at each code, at workload pulses from 16 to 72 mA, and
-with ``vdd_core`` and reset 3 and 7 us ahead of ``vdd``. It also runs each
-failure exit of section 5 and expects code 10 with fail 1: no workload, pulses
-above every threshold, a latch in every search, and a 45 mA DC load in every
+probing the model at each code, at workload pulses from 16 to 48 mA, with
+``vdd_core`` and reset 3 and 7 us ahead of ``vdd``, with pulses of 72 mA
+above the coarse trip, with a latch early, midway and late in the search,
+and with a spurious trip in the first watch. It also runs each failure exit
+of section 5 and expects code 10 with fail 1: no workload, pulses above
+every threshold, a latch in every search, and a 45 mA DC load in every
 final trial. It runs once with the model's off-time
 and once with the off-time's upper bound, which leaves a stale trip for the
 controller to wait out. ``make logic`` runs it; it prints
