@@ -223,11 +223,14 @@ The corners are those of the specification:
 ``vref`` is 1.2 V at every corner. Every figure in 4.2 to 4.4 is from
 ``signoff run signoff/delis.toml`` in the clean-clone CI run of commit
 ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot, and the coarse
-trip, from ``signoff sim`` at bcfaaa4), on transistors: the
-footer, OTA, converter, comparator and header from their extracted layouts
-(capacitance only, fingers merged), and the bias cell, the ladder, the driver
-and the level shifters from the schematic with estimated wire loads. signoff labels such
-mixed figures "on the schematic". The calibration logic runs as RTL in
+trip, from ``signoff sim`` at bcfaaa4). Those commits predate the current
+threshold chain, comparator, coarse trip and bias cell, so the figures are
+those of the earlier circuit, and rows added since, or whose condition has
+changed, carry no figure. The benches run on transistors: the footer, OTA,
+converter, comparator and header from their extracted layouts (capacitance
+only, fingers merged), and the bias cell, the ladder, the driver and the
+level shifters from the schematic with estimated wire loads. signoff labels
+such mixed figures "on the schematic". The calibration logic runs as RTL in
 Icarus inside ngspice. Each figure is from the named bench of
 ``benches/``. The plots are drawn by ``make plots`` from the plot benches of
 ``benches/plots`` at tt, on the same views; the committed PNGs are from its
