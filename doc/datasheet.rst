@@ -62,30 +62,30 @@ The blocks are listed in the table below.
    * - bias
      - holds ``vref`` across a 1.2 Mohm rppd (1 uA at typical) and mirrors
        that current into a 2 uA source for the driver and 2 uA sinks for the
-       comparator and the OTA, so the bias follows the rppd corner and not
-       ``vdd``
+       comparator and the OTA. The bias follows the rppd corner and not
+       ``vdd``.
    * - footer
      - 2000 main and 2 sense fingers of sg13_hv_nmos, gates at ``vdd``
    * - ota
      - holds the sense drain at the footer drain through an NMOS pass device
    * - converter
      - mirrors the sense current 1:1 into a 10 kohm rppd (10 mV per mA of
-       domain current) and filters it through 30 kohm and 1 pF (40 ns); a
-       shunt lowers the gain to 0.75 from the cut to the final pull-down
+       domain current) and filters it through 30 kohm and 1 pF (40 ns). A
+       shunt lowers the gain to 0.75 from the cut to the final pull-down.
    * - ladder
      - rppd string from ``vref`` with 32 taps at 0.05 V + k x 36 mV and a
-       five-level NMOS tree decoder; a fixed coarse point half a code below
-       tap 15 (0.572 V) feeds the driver
+       five-level NMOS tree decoder. A fixed coarse point half a code below
+       tap 15 (0.572 V) feeds the driver.
    * - comparator
      - PMOS input pair at 8 uA on rppd loads, a second PMOS pair at 5 uA
-       with NMOS mirror loads, and an output inverter; about 1.2 uA switched
-       into the first stage once it has tripped gives hysteresis below the
-       rising point
+       with NMOS mirror loads, and an output inverter. About 1.2 uA is
+       switched into the first stage once the comparator has tripped, which
+       places the hysteresis below the rising point.
    * - driver
      - gate pull-up, RC one-shot of about 1 us, three-step soft release,
        mask qualification, coarse trip, and trip and armed flags on
-       ``vdd_core``; the coarse trip is a PMOS pair that compares
-       ``vsense`` with the ladder's coarse point and lifts mask
+       ``vdd_core``. The coarse trip is a PMOS pair that compares
+       ``vsense`` with the ladder's coarse point and lifts mask.
    * - header
      - 18 units of 100 um sg13_hv_pmos and one diode-connected replica unit
    * - level_shifter
