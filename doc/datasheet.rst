@@ -222,8 +222,8 @@ The corners are those of the specification:
 
 ``vref`` is 1.2 V at every corner. Every figure in 4.2 to 4.4 is from
 ``signoff run signoff/delis.toml`` in the clean-clone CI run of commit
-ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot, and the coarse
-trip, from ``signoff sim`` at bcfaaa4). Those commits predate the current
+ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot from ``signoff
+sim`` at bcfaaa4). Those commits predate the current
 threshold chain, comparator, coarse trip and bias cell, so the figures are
 those of the earlier circuit, and rows added since, or whose condition has
 changed, carry no figure. The benches run on transistors: the footer, OTA,
