@@ -128,7 +128,7 @@ the limit, from the same runs.
 | normal_drop | at most 120 mV | 66.3 mV | ss_hot | 53.7 mV |
 | threshold | 22 to 45 mA | 23.0 mA | ss_hot | 1.0 mA |
 | threshold over mismatch | 22 to 45 mA | 22.21 mA | ss_hot, seed 19 (tt seeds 24.24 to 25.67 mA) | 0.21 mA |
-| calibrated_trip_band (own row since) | 24 to 40 mA | 22.21 mA | ss_hot seeds 22.21 to 23.24 mA and ss_cold 23.5 mA below 24; tt 25.2, ff_hot 25.7, tt seeds 24.24 to 25.67 | missed at ss_hot and ss_cold by up to 1.8 mA |
+| calibrated_trip_band (own row added since) | 24 to 40 mA | 22.21 mA | ss_hot seeds 22.21 to 23.24 mA and ss_cold 23.5 mA below 24; tt 25.2, ff_hot 25.7, tt seeds 24.24 to 25.67 | missed at ss_hot and ss_cold by up to 1.8 mA |
 | crest_margin | at least 27 mV | 39.9 mV | ff_hot | 12.9 mV |
 | crest margin over mismatch | at least 27 mV | 31.9 mV | tt, seed 18 (ss_hot seeds 33.0 to 69.6 mV) | 4.9 mV |
 | search_latch_stop, weak card | at most 1000 ns | | | |
@@ -148,9 +148,9 @@ the comparator input. In that run the calibrated trip missed the 24 to
 27.7 mV ladder left 23.0 to 23.5 mA two codes above the workload's crest.
 The threshold chain has since moved to 10 mV per mA and 36 mV codes, so
 two codes are about 6.4 mA at ss_hot (design notes, section 10.1), and the
-band is an own row of sign-off. `make drift` in the same clone applied the code
-calibrated at ss_cold (10) at ss_hot and the code calibrated at tt (10) at
-ff_hot, and neither opened the header in 100 workload cycles
+band is an own row of sign-off. `make drift` in the same clone applied the
+code calibrated at ss_cold (10) at ss_hot and the code calibrated at tt (10)
+at ff_hot, and neither opened the header in 100 workload cycles
 (`doc/design_review.rst`, section 4). The 20 seeds at ff_hot of
 `make mismatch` were not run for this design and stand in
 `signoff/pending`.
