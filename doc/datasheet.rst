@@ -23,13 +23,19 @@ on every reclose.
 At boot a small controller in the 1.2 V logic (``rtl/calibration.sv``)
 searches the lowest threshold code that does not trip on the domain's own
 switching current, adds two codes and holds the result. The threshold then
-sits just above the domain's normal activity.
+sits just above the domain's normal activity. During the search mask holds
+the header on, and a coarse trip in the driver cuts a latch all the same. It
+compares the same filtered sense voltage with a fixed point of the ladder, so
+it fires near 57 mA of domain current at tt whatever the code.
 
 2 Block diagram
 ===============
 
 The signal path is drawn below. Every analog block is a SPICE subcircuit of
 its own on the kit's sg13_hv devices, rppd resistors and cmim capacitors.
+The drawing leaves out two connections. The bias cell feeds the comparator,
+the OTA and the driver from ``vref``, and the driver's coarse pair also
+takes ``vsense`` and the ladder's coarse point ``vcoarse``.
 
 ::
 
@@ -54,29 +60,36 @@ The blocks are listed in the table below.
    * - block
      - function
    * - bias
-     - holds ``vref`` across a 1.2 Mohm rppd and mirrors that current into
-       2 uA for the OTA, the comparator and the driver, so the bias does
-       not follow ``vdd``
+     - holds ``vref`` across a 1.2 Mohm rppd (1 uA at typical) and mirrors
+       that current into a 2 uA source for the driver and 2 uA sinks for the
+       comparator and the OTA. The bias follows the rppd corner and not
+       ``vdd``.
    * - footer
      - 2000 main and 2 sense fingers of sg13_hv_nmos, gates at ``vdd``
    * - ota
      - holds the sense drain at the footer drain through an NMOS pass device
    * - converter
-     - mirrors the sense current into an rppd resistor (20 mV per mA of
-       domain current) and filters it (40 ns)
+     - mirrors the sense current 1:1 into a 10 kohm rppd (10 mV per mA of
+       domain current) and filters it through 30 kohm and 1 pF (40 ns). A
+       shunt lowers the gain to 0.75 from the cut to the final pull-down.
    * - ladder
-     - 32 rppd taps from ``vref`` with a five-level decoder, 27.7 mV a step
+     - rppd string from ``vref`` with 32 taps at 0.05 V + k x 36 mV and a
+       five-level NMOS tree decoder. A fixed coarse point half a code below
+       tap 15 (0.572 V) feeds the driver.
    * - comparator
-     - PMOS input pair on rhigh loads, two more pairs and a gain stage,
-       hysteresis from a current steered by the third stage
+     - PMOS input pair at 8 uA on rppd loads, a second PMOS pair at 5 uA
+       with NMOS mirror loads, and an output inverter. About 1.2 uA is
+       switched into the first stage once the comparator has tripped, which
+       places the hysteresis below the rising point.
    * - driver
      - gate pull-up, RC one-shot of about 1 us, three-step soft release,
-       mask qualification, coarse trip on the unfiltered sense current that
-       mask cannot hold off, trip and armed flags on ``vdd_core``
+       mask qualification, coarse trip, and trip and armed flags on
+       ``vdd_core``. The coarse trip is a PMOS pair that compares
+       ``vsense`` with the ladder's coarse point and lifts mask.
    * - header
      - 18 units of 100 um sg13_hv_pmos and one diode-connected replica unit
    * - level_shifter
-     - 1.2 V to ``vdd``, settles to the reset pattern without ``vdd_core``
+     - 1.2 V to ``vdd``, settles to code 10 and mask 0 without ``vdd_core``
 
 3 Pins
 ======
@@ -156,7 +169,7 @@ clock with an asynchronous active-low reset.
      - flags of the guard, each through two flip-flops
    * - ``code[4:0]``, ``mask``
      - output
-     - to the guard's level shifters (reset pattern: code 16, mask 0)
+     - to the guard's level shifters (after reset: code 10, mask 0)
    * - ``done``
      - output
      - 1 once the calibration has ended, with or without success
@@ -209,12 +222,15 @@ The corners are those of the specification:
 
 ``vref`` is 1.2 V at every corner. Every figure in 4.2 to 4.4 is from
 ``signoff run signoff/delis.toml`` in the clean-clone CI run of commit
-ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot, and the coarse
-trip, from ``signoff sim`` at bcfaaa4), on transistors: the
-footer, OTA, converter, comparator and header from their extracted layouts
-(capacitance only, fingers merged), and the ladder, the driver and the level
-shifters from the schematic with estimated wire loads. signoff labels such
-mixed figures "on the schematic". The calibration logic runs as RTL in
+ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot from ``signoff
+sim`` at bcfaaa4). Those commits predate the current
+threshold chain, comparator, coarse trip and bias cell, so the figures are
+those of the earlier circuit, and rows added since, or whose condition has
+changed, carry no figure. The benches run on transistors: the footer, OTA,
+converter, comparator and header from their extracted layouts (capacitance
+only, fingers merged), and the bias cell, the ladder, the driver and the
+level shifters from the schematic with estimated wire loads. signoff labels
+such mixed figures "on the schematic". The calibration logic runs as RTL in
 Icarus inside ngspice. Each figure is from the named bench of
 ``benches/``. The plots are drawn by ``make plots`` from the plot benches of
 ``benches/plots`` at tt, on the same views; the committed PNGs are from its
@@ -335,14 +351,23 @@ run at commit 27e9eb5.
      - 23.0
      - 25.7
      - core_first
-   * - trip current, reset code 16
-     - before calibration
+   * - trip current, reset code 10
+     - before calibration, also the fallback code
      - reported
      - mA
-     - 33.7
-     - 31.3
-     - 30.6
-     - 36.6
+     -
+     -
+     -
+     -
+     - trip
+   * - trip current, design band
+     - as the calibrated trip, and over 20 seeds at ss_hot
+     - 24 to 40
+     - mA
+     -
+     -
+     -
+     -
      - trip
    * - quiescent current
      - zero domain load
@@ -362,15 +387,88 @@ run at commit 27e9eb5.
      - 84.5
      - 84.7
      - loop
+   * - sense loop phase margin, latch
+     - 100 and 150 mA domain current
+     - at least 45
+     - deg
+     -
+     -
+     -
+     -
+     - loop
+   * - coarse trip
+     - first cut of a slow load ramp, code 31, mask 1
+     - 50 to 65
+     - mA
+     -
+     -
+     -
+     -
+     - coarse
+   * - coarse cut
+     - step from 10 to 100 mA, mask 1, to header current below 1 mA
+     - at most 1000
+     - ns
+     -
+     -
+     -
+     -
+     - coarse
+   * - coarse cuts on the workload
+     - 100 cycles of the boot workload, code 0, mask 1
+     - at most 0
+     - cuts
+     -
+     -
+     -
+     -
+     - coarse
+   * - latch stop in the search
+     - weak SCR card triggered 8 us into the calibration search
+     - at most 1000
+     - ns
+     -
+     -
+     -
+     -
+     - search_latch
+   * - trip current after that search
+     - static, at the code the search ends with
+     - 22 to 45
+     - mA
+     -
+     -
+     -
+     -
+     - search_latch
+   * - bias loop phase margin
+     - bias cell's reference loop opened at ``fb``
+     - at least 45
+     - deg
+     -
+     -
+     -
+     -
+     - bias
+   * - bias change over supply
+     - largest output change from 3.0 to 3.6 V against 3.3 V
+     - at most 3
+     - %
+     -
+     -
+     -
+     -
+     - bias
 
 Over 20 fixed mismatch seeds of the trip bench, the calibrated trip is
 24.24 to 25.67 mA at tt and 22.21 to 23.24 mA at ss_hot, and the crest
-margin 31.9 to 72.3 mV at tt and 33.0 to 69.6 mV at ss_hot. The coarse trip
-is 68.3, 53.9, 55.1 and 85.1 mA of domain current at tt, ss_cold, ss_hot and
-ff_hot (coarse bench), and cuts a 10 to 100 mA step under mask in 49 to
-121 ns. A latch triggered 8 us into the calibration search is cut in 72 to
-83 ns, and the search that follows ends with a static trip of 23.0 to
-25.7 mA over the four corners (search_latch bench).
+margin 31.9 to 72.3 mV at tt and 33.0 to 69.6 mV at ss_hot.
+
+The coarse trip is a fixed voltage, the ladder's coarse point of 0.572 V,
+over the same sense gain as the calibrated trip, so it follows the converter
+and not the code. The search-latch bench triggers the weak bench SCR card
+(section 4.3) 8 us into the search, which leaves the latch just above the
+coarse trip with the 10 mA load.
 
 The static trip against the code, at tt, from DC sweeps of the sense path
 and of the ladder taps (``make plots``; the comparator's offset and
@@ -391,8 +489,13 @@ tt (``make plots``):
 The benches' SCR (``benches/include/scr.sp``) stands in for the parasitic
 one: a vertical pnp and a lateral npn on Gummel-Poon cards of the bench's
 own, with 15 ohm well and 25 ohm substrate resistors, triggered by a current
-pulse out of its n-well. Its figures are
-conditions of the guard's figures, not properties of the guard.
+pulse out of its n-well. The substrate resistor returns to a substrate tie
+at bench ground, not through the footer. A weak card (``bench_scr_weak``)
+differs only in its anode resistor, which follows ``vdd`` and temperature so
+that the latched current stays at 60 to 70 mA. At -40 C it cannot latch
+below its holding current of about 78 mA (design notes, section 10.5), so
+its row leaves out ss_cold, which stands in ``signoff/pending``. The SCR's
+figures are conditions of the guard's figures, not properties of the guard.
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +517,11 @@ conditions of the guard's figures, not properties of the guard.
      - 1.7 to 2.1
      - V
      - 1.62 at tt, missed
+   * - weak card current latched, header held closed, tt, ss_hot and
+       ff_hot
+     - 60 to 70
+     - mA
+     -
 
 4.4 Model, logic and flow
 -------------------------
@@ -458,11 +566,13 @@ conditions of the guard's figures, not properties of the guard.
 5 Calibration sequence
 ======================
 
-The controller waits after reset until the guard reports itself armed, so a
-power-up hold of the one-shot is never read as a trip. It then sets mask to
-1, which holds the header on whatever the one-shot does, and runs a
-successive approximation over the five code bits while the domain runs its
-boot workload (10 mA DC and 40 mA pulses of 20 ns every 100 ns).
+After reset the controller drives code 10 with mask 0, the same pattern
+that the level shifters settle to without ``vdd_core``. It waits until the
+guard reports itself armed, so a power-up hold of the one-shot is never read
+as a trip. It then sets mask to 1, which holds the header on whatever the
+comparator does, and runs a successive approximation over the five code
+bits from code 16 while the domain runs its boot workload (10 mA DC and
+40 mA pulses of 20 ns every 100 ns).
 
 Each trial sets the code and waits at least 16 clock cycles, and then until
 the synchronised trip has been low for four cycles. A wait that reaches 30
@@ -478,8 +588,8 @@ armed.
 A single spurious trip can only add a kept bit, and the code kept then no
 longer trips, so a clean check trial, or a final trial that trips, starts
 the search again from the top bit. A latch during the search is cut by the
-driver's coarse trip, which mask cannot hold off, and a real cut takes
-``armed`` low. The controller then abandons the search, sets code 31 and
+driver's coarse trip, which mask cannot hold off, once the footer carries
+more than about 57 mA at tt, and a real cut takes ``armed`` low. The controller then abandons the search, sets code 31 and
 waits up to 10 us for ``armed`` and a quiet trip flag before it searches
 again. At most two searches are repeated. Each costs about 20 us.
 
@@ -489,8 +599,9 @@ the last trial, so the controller holds mask for a settle at code 10 (at
 least 16 cycles and then a quiet trip flag, at most 30 cycles) before it
 releases it. The static trip of code 10 is estimated at about 36 mA at
 ss_hot, 40 mA at tt and 43 mA at ff_hot from the ladder tap (0.41 V) and
-the sense gain (10 mV per mA of domain current). It has not been measured
-by sign-off yet. The coarse trip stays active at every code and under mask.
+the sense gain (10 mV per mA of domain current). Code 10 is also the reset
+code, so the trip bench reports its static trip before calibration
+(section 4.2). The coarse trip stays active at every code and under mask.
 
 The exits of the calibration are listed below.
 
@@ -715,7 +826,7 @@ the bench SCR is used. Its ports are:
      - interface supply at the bench source, V; it may ramp
    * - ``core_on``
      - logic in
-     - ``vdd_core`` present; without it the code is 16 and mask 0
+     - ``vdd_core`` present; without it the code is 10 and mask 0
    * - ``code[4:0]``, ``mask``
      - logic in
      - from the calibration controller
@@ -766,16 +877,25 @@ coarse event lifts mask until the next full close. ``trip`` is the hold of
 the one-shot, and ``armed`` the final pull-down, which a trip under mask
 leaves set.
 
+The coarse term stands in for the driver's coarse pair, which compares the
+filtered sense voltage with the ladder's coarse point. The coarse deck
+measures the footer current and the delay at which the pair starts the
+one-shot, and the model takes the two as ``COARSE_MA`` and ``COARSE_NS``.
+
 8.3 Parameters
 --------------
 
 The command bench ``model`` (``model/run.py``) simulates the ladder,
-sense path, comparator, switch and SCR decks of ``benches/model`` on the
+sense, comparator, coarse, switch and SCR decks of ``benches/model`` on the
 corner's netlist, with the drawn core and header, fits each parameter, runs
 the model, and compares its trip time with one latch event on the whole
-guard at the same corner and code 9. The defaults are its figures at tt
-(``signoff sim`` of the model bench at tt, commit b3d8fca); the other
-corners' figures are printed by the same bench.
+guard (the event deck) at the same corner and code 9. The defaults in
+``model/delis_model.sv`` are its figures at tt (``signoff sim`` of the model
+bench at tt, commit b3d8fca). They describe the circuit of that commit,
+with the converter at 20 mV per mA, the ladder in 27.7 mV codes, the
+four-stage comparator, the coarse leg on the unfiltered sense current and
+the driver biased by its own resistor. The bench fits the current circuit's
+set at each corner, runs the model with it and prints it.
 
 .. list-table::
    :header-rows: 1
@@ -903,10 +1023,12 @@ At tt the model cuts the header 52.50 ns after the trigger against
 
 ``tests/calibration_model_tb.sv`` runs ``rtl/calibration.sv`` around the
 model and checks the calibrated code against the lowest clean code found by
-probing the model at each code, at workload pulses from 16 to 72 mA, and
-with ``vdd_core`` and reset 3 and 7 us ahead of ``vdd``. It also runs each
-failure exit of section 5 and expects code 10 with fail 1: no workload, pulses
-above every threshold, a latch in every search, and a 45 mA DC load in every
+probing the model at each code, at workload pulses from 16 to 48 mA, with
+``vdd_core`` and reset 3 and 7 us ahead of ``vdd``, with pulses of 72 mA
+above the coarse trip, with a latch early, midway and late in the search,
+and with a spurious trip in the first watch. It also runs each failure exit
+of section 5 and expects code 10 with fail 1: no workload, pulses above
+every threshold, a latch in every search, and a 45 mA DC load in every
 final trial. It runs once with the model's off-time
 and once with the off-time's upper bound, which leaves a stale trip for the
 controller to wait out. ``make logic`` runs it; it prints
@@ -921,8 +1043,9 @@ project.
 - **Threshold margin at the slow hot corner.** The calibrated trip is lowest
   at ss_hot, 22.7 mA against the lower limit of 22 mA, and 22.02 mA in the
   worst of 20 mismatch seeds there (``make mismatch``, commit be43296). The
-  calibration adds two codes of 27.7 mV to the lowest clean code, so the
-  trip follows the boot workload rather than a fixed current.
+  calibration adds two codes of 36 mV, about 3.6 mA of domain current each,
+  to the lowest clean code, so the trip follows the boot workload rather
+  than a fixed current.
 - **Threshold over mismatch at tt.** One of the 20 mismatch seeds of the
   trip bench at tt stops in the simulator before its figure (section 4);
   its threshold is unknown.
@@ -938,10 +1061,15 @@ project.
   conducting after the header opens. A real domain's n-well diodes clamp it
   near -0.6 V. The model holds the domain at 0 V instead.
 - **Power-up.** The one-shot holds the header open for its off-time once
-  ``vdd`` passes about 1.6 V, and ``trip`` reads 1 meanwhile (about 0.8 to
-  1.7 us into the supply ramp of the calibration plot at tt). The
-  controller waits for ``armed``, so it never reads this as a trip; other
-  logic reading ``trip`` must do the same.
+  ``vdd`` is high enough for the driver's bias, and ``trip`` reads 1
+  meanwhile. The bias follows ``vref`` over an rppd, so the hold starts
+  later in the supply ramp than with the driver's earlier resistor bias
+  (design notes, section 11.5). The controller waits for ``armed``, so it
+  never reads this as a trip. Other logic reading ``trip`` must do the
+  same.
+- **Reference.** Every bias current is zero until ``vref`` is up, so
+  ``vref`` must come up with ``vdd``, as the ladder's thresholds need it
+  already. No bench of the whole guard with ``vref`` late has been run.
 - **Current outside the footer.** The sense fingers see only the current
   that returns from the domain through the footer. Current that leaves the
   domain by another path is not sensed: a trigger's own current into
@@ -949,13 +1077,19 @@ project.
   chip's substrate. The guard therefore trips on, and cuts, the latch's
   anode-to-cathode current that returns through the footer and not those
   currents, and a latch whose current leaves mostly by the other paths is
-  cut later or not at all.
-- **Mask.** While mask is 1 the header stays on whatever the current; a
-  latch during the calibration is not cut until mask falls.
+  cut later or not at all. In the search-latch bench at tt the header
+  carried about 75 mA with the weak card latched and the 10 mA load, and
+  about 25 mA of it left through the card's substrate resistor to the
+  substrate tie, so the footer saw about 50 mA (design notes, section
+  10.7).
+- **Mask.** While mask is 1 the comparator cannot open the header. Only the
+  coarse trip, near 57 mA of footer current at tt, cuts under mask, so a
+  latch during the calibration that leaves less than that in the footer is
+  cut only when mask falls at the end of the search.
 - **Views.** The footer, OTA, converter, comparator and header simulate from
-  their extracted layouts. The ladder, the driver and the level shifters
-  are schematic, and the wires between the blocks estimated loads, until
-  they are drawn.
+  their extracted layouts. The bias cell, the ladder, the driver and the
+  level shifters are schematic, and the wires between the blocks estimated
+  loads, until they are drawn.
 - **Model.** The model has no mismatch, and it carries one corner's
   parameters at a time: the defaults are tt, and the model bench prints the
   other corners' sets. It steps at a fixed 0.25 ns, so edges shorter than
