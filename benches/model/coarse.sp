@@ -29,9 +29,18 @@ vdomain  vdd_dom 0  pwl(0 0  2u {vdd})
 xdomain  vdd_dom vss_dom  bench_domain
 
 * domain current, 2 ns edges
-idomain  vdd_dom vss_dom  pwl(0 0  {tstep-1u} 0  {tstep-1u+tedge} 10m
+* The ramp drops back to 10 mA once the one-shot has started on it, so the
+* run ends without the repeated cuts, which stopped it with 'timestep too
+* small' at node vdd and measure nothing.
+vdemand  demand 0  pwl(0 0  {tstep-1u} 0  {tstep-1u+tedge} 10m
 + {tstep} 10m  {tstep+tedge} {10m+istep}  {tstep+500n} {10m+istep}  {tstep+500n+tedge} 10m
 + {tramp} 10m  {tslow} 40m  {tstop} 100m)
+bdomain  vdd_dom vss_dom  i = v(demand) * (1 - v(seen)) + 10m * v(seen)
+
+* first start on the slow ramp, held
+bseen    0 seen  i = 10m * (1 - v(seen)) * (v(xdriver.start) > {vdd/2} ? 1 : 0) * (time > {tslow} ? 1 : 0)
+cseen    seen 0  1n
+rseen    seen 0  1g
 
 * sense path, footer current in vfooter
 vfooter  vss_dom foot  0
@@ -69,8 +78,10 @@ carmed   armed 0  5f
 * With the coarse trip in the driver, step limits of 4 and 5 ns stopped runs
 * with 'timestep too small' at node vdd. With the driver on a 2 uA source in
 * place of its resistor, 3 ns stopped at tt in the repeated cuts after the
-* slow ramp's trip, and 2.5 ns with KLU carries the bench.
-.option method=gear reltol=1e-4 klu
+* slow ramp's trip, and 2.5 ns with KLU carried the bench until the coarse
+* point moved. The default sparse solver with the coarse bench's tolerances
+* carries it now.
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .csparam tstep = {tstep}
 .csparam tramp = {tramp}
 .csparam tslow = {tslow}
