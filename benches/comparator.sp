@@ -3,8 +3,6 @@ comparator testbench: switching points, offset, delay and crest excess
 * comparator.sp    comparator hysteresis, offset, delay and crest excess
 * ------------------------------------------------------------------------------
 
-.include $ROOT/benches/include/bias.sp
-
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
@@ -64,8 +62,7 @@ xcfilter vsense 0  cap_cmim  w=25.8u l=25.8u
 xrtap    tap vth 0  rppd  w=0.5u l=192u
 cwire    vth 0  30f
 
-xcmp     vsense vth cmp pbias vdd 0  comparator
-xbias    pbias 0  bench_bias_sink
+xcmp     vsense vth cmp vdd 0  comparator
 
 * wire and the driver gates on cmp
 cload    cmp 0  50f

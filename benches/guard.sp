@@ -58,9 +58,7 @@ xwell    nwell drive  bench_well_trigger
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* On the bias cell, a relative tolerance of 1e-3 stopped the run at ss_cold in
-* the SCR's pnp between the first and second events.
-.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11 klu
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 klu
 .csparam tcal_start = {tcal_start}
 .csparam twork_on = {twork_on}
 .csparam twork_off = {twork_off}

@@ -19,9 +19,11 @@ ctrip    trip 0  20f
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Tighter absolute tolerances carry the supply ramp at ff, wcs passives and
-* -40 C, where the default ones stopped it with 'timestep too small'.
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
+* Tighter absolute tolerances carried the supply ramp at ff, wcs passives and
+* -40 C, where the default ones stopped it with 'timestep too small'. With the
+* coarse pair in the driver, gear stopped the run at tt at the soft release's
+* final pull-down, and trapezoidal integration carries it.
+.option method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5
 .save v(vdd) v(vdd_dom) v(vss_dom) v(trip)
 
 .control

@@ -1,7 +1,6 @@
 * loop.sp    sense loop gain of footer, OTA and converter
 
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -19,8 +18,7 @@ vdomain  vdd_dom_n 0  0
 xdomain  vdd_dom_n vss_dom  bench_domain
 
 xfooter  vss_dom sense vdd 0  footer
-xota     vss_dom kelvin sense isense pbias vdd 0  ota
-xbias    pbias 0  bench_bias_sink
+xota     vss_dom kelvin sense isense vdd 0  ota
 xconv    isense vsense reclose vdd 0  converter
 
 * loop opened at the kelvin line

@@ -38,10 +38,7 @@ rlatch     dom latch_drain  20
 * Driver and its inputs
 * ------------------------------------------------------------------------------
 
-xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose bias vdd vdd_core 0  driver
-
-* the bias cell itself, with its unused sinks on vdd
-xbias      vref bias_ref bias_ref vdd vdd bias vdd 0  bias
+xdriver    cmp vsense vcoarse mask mask_b gate replica dom trip armed reclose vdd vdd_core 0  driver
 
 * sense path for the coarse trip
 * The header current stands in for the footer's, scaled by the footer ratio

@@ -73,10 +73,9 @@ xwork    vdd_dom vss_dom enable  bench_workload start={twork_on} cycles={floor((
 * ------------------------------------------------------------------------------
 * The 10 ns step limit lets the quiet steps run fast. The logic's outputs are
 * delayed past it, because d_cosim cannot take back a step that an output
-* change cuts short. On the bias cell, KLU stopped the run at ss_cold in the
-* calibration, and the default sparse solver carries it.
+* change cuts short.
 .param cal_delay = 12n
-.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11
+.option method=gear reltol=5e-4 rshunt=1e12 gmin=1e-11 klu
 .csparam traw = {traw}
 .csparam traw_back = {traw_back}
 .csparam traw_stair = {traw_stair}

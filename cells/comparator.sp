@@ -2,12 +2,12 @@
 * comparator.sp    two-stage comparator with switched-current hysteresis
 * ------------------------------------------------------------------------------
 
-.subckt comparator inp inn out pbias vdd vss
+.subckt comparator inp inn out vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias, 2 uA
 * ------------------------------------------------------------------------------
-* The bias cell sinks the 2 uA from the diode.
+xrbias    pbias vss vss  rppd  w=0.5u l=2200u
 xbias     pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1     ; unit of every source below
 xdecap    vdd pbias vdd vdd  sg13_hv_pmos  w=4u l=2u ng=2       ; holds pbias while the tails swing
 

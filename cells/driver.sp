@@ -2,14 +2,15 @@
 * driver.sp    header gate driver, one-shot and soft release
 * ------------------------------------------------------------------------------
 
-.subckt driver cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose bias vdd vdd_core vss
+.subckt driver cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core vss
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 
-* reference diode, 2 uA from the bias cell
-* The long diode sets the sinks below by ratio.
+* reference branch, 2 uA
+* 1.2 Mohm takes 2.4 V at typical. The long diode sets the sinks below by ratio.
+xrbias     vdd bias vss          rppd          w=0.5u l=2380u
 xnbias     bias bias vss vss     sg13_hv_nmos  w=2u l=4u
 
 * replica and level shift branch
@@ -163,8 +164,8 @@ xnfollow   follow soft vss vss       sg13_hv_nmos  w=4u l=0.45u
 
 * step 2, 10 uA into the Miller capacitor
 * 1.8 pF plus the header's own overlap of about 0.3 pF gives 4.7 V/us at
-* typical. The reference current is vref over an rppd, so the slope follows
-* the resistor and capacitor corners and not the supply.
+* typical. The spread is 3.4 V/us (ss_cold) to 6.3 V/us (ff_hot), because the
+* reference current follows vdd and both passives move together.
 xnramp     ramp bias vss vss         sg13_hv_nmos  w=10u l=4u ng=5   ; 5:1, 10 uA
 xnrampsw   gate soft ramp vss        sg13_hv_nmos  w=2u l=0.45u
 xcmiller   gate vdd_dom              cap_cmim      w=34.5u l=34.5u

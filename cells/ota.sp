@@ -2,9 +2,11 @@
 * ota.sp    sense OTA holding the sense drain at the footer drain
 * ------------------------------------------------------------------------------
 
-.subckt ota vss_dom kelvin sense isense pbias vdd vss
+.subckt ota vss_dom kelvin sense isense vdd vss
 
-* bias diode, 2 uA sunk by the bias cell
+* bias branch, about 2 uA
+* A resistor into a diode has one operating point, so no start-up is needed.
+xrbias    pbias vss vss  rppd  w=0.5u l=2200u
 xbias    pbias pbias vdd vdd  sg13_hv_pmos  w=2u l=2u ng=1
 
 * tail, 3 x bias

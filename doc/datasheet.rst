@@ -33,9 +33,8 @@ it fires near 57 mA of domain current at tt whatever the code.
 
 The signal path is drawn below. Every analog block is a SPICE subcircuit of
 its own on the kit's sg13_hv devices, rppd resistors and cmim capacitors.
-The drawing leaves out two connections. The bias cell feeds the comparator,
-the OTA and the driver from ``vref``, and the driver's coarse pair also
-takes ``vsense`` and the ladder's coarse point ``vcoarse``.
+The drawing leaves out one connection. The driver's coarse pair also takes
+``vsense`` and the ladder's coarse point ``vcoarse``.
 
 ::
 
@@ -59,11 +58,6 @@ The blocks are listed in the table below.
 
    * - block
      - function
-   * - bias
-     - holds ``vref`` across a 1.2 Mohm rppd (1 uA at typical) and mirrors
-       that current into a 2 uA source for the driver and 2 uA sinks for the
-       comparator and the OTA. The bias follows the rppd corner and not
-       ``vdd``.
    * - footer
      - 2000 main and 2 sense fingers of sg13_hv_nmos, gates at ``vdd``
    * - ota
@@ -124,7 +118,7 @@ are those of the calibration controller.
    * - ``vref``
      - input
      - 1.2 V
-     - reference of the threshold ladder and the bias currents
+     - reference of the threshold ladder
    * - ``vdd_core``
      - supply
      - 1.08 to 1.32 V
@@ -224,11 +218,11 @@ The corners are those of the specification:
 ``signoff run signoff/delis.toml`` in the clean-clone CI run of commit
 ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot from ``signoff
 sim`` at bcfaaa4). Those commits predate the current
-threshold chain, comparator, coarse trip and bias cell, so the figures are
+threshold chain, comparator and coarse trip, so the figures are
 those of the earlier circuit, and rows added since, or whose condition has
 changed, carry no figure. The benches run on transistors: the footer, OTA,
 converter, comparator and header from their extracted layouts (capacitance
-only, fingers merged), and the bias cell, the ladder, the driver and the
+only, fingers merged), and the ladder, the driver and the
 level shifters from the schematic with estimated wire loads. signoff labels
 such mixed figures "on the schematic". The calibration logic runs as RTL in
 Icarus inside ngspice. Each figure is from the named bench of
@@ -441,24 +435,6 @@ run at commit 27e9eb5.
      -
      -
      - search_latch
-   * - bias loop phase margin
-     - bias cell's reference loop opened at ``fb``
-     - at least 45
-     - deg
-     -
-     -
-     -
-     -
-     - bias
-   * - bias change over supply
-     - largest output change from 3.0 to 3.6 V against 3.3 V
-     - at most 3
-     - %
-     -
-     -
-     -
-     -
-     - bias
 
 Over 20 fixed mismatch seeds of the trip bench, the calibrated trip is
 24.24 to 25.67 mA at tt and 22.21 to 23.24 mA at ss_hot, and the crest
@@ -781,7 +757,7 @@ after the bias resistors left the OTA and the comparator.
    * - header, 18 units and the replica
      - 2632.3
 
-The ladder, the driver, the level shifters and the bias cell are not drawn
+The ladder, the driver and the level shifters are not drawn
 yet, and the core's cells are not placed into one cell; the wires between the
 blocks are estimated loads in ``cells/delis.sp`` (section 9).
 
@@ -893,8 +869,7 @@ guard (the event deck) at the same corner and code 9. The defaults in
 ``model/delis_model.sv`` are its figures at tt (``signoff sim`` of the model
 bench at tt, commit b3d8fca). They describe the circuit of that commit,
 with the converter at 20 mV per mA, the ladder in 27.7 mV codes, the
-four-stage comparator, the coarse leg on the unfiltered sense current and
-the driver biased by its own resistor. The bench fits the current circuit's
+four-stage comparator and the coarse leg on the unfiltered sense current. The bench fits the current circuit's
 set at each corner, runs the model with it and prints it.
 
 .. list-table::
@@ -1062,14 +1037,9 @@ project.
   near -0.6 V. The model holds the domain at 0 V instead.
 - **Power-up.** The one-shot holds the header open for its off-time once
   ``vdd`` is high enough for the driver's bias, and ``trip`` reads 1
-  meanwhile. The bias follows ``vref`` over an rppd, so the hold starts
-  later in the supply ramp than with the driver's earlier resistor bias
-  (design notes, section 11.5). The controller waits for ``armed``, so it
+  meanwhile. The controller waits for ``armed``, so it
   never reads this as a trip. Other logic reading ``trip`` must do the
   same.
-- **Reference.** Every bias current is zero until ``vref`` is up, so
-  ``vref`` must come up with ``vdd``, as the ladder's thresholds need it
-  already. No bench of the whole guard with ``vref`` late has been run.
 - **Current outside the footer.** The sense fingers see only the current
   that returns from the domain through the footer. Current that leaves the
   domain by another path is not sensed: a trigger's own current into
@@ -1087,7 +1057,7 @@ project.
   latch during the calibration that leaves less than that in the footer is
   cut only when mask falls at the end of the search.
 - **Views.** The footer, OTA, converter, comparator and header simulate from
-  their extracted layouts. The bias cell, the ladder, the driver and the
+  their extracted layouts. The ladder, the driver and the
   level shifters are schematic, and the wires between the blocks estimated
   loads, until they are drawn.
 - **Model.** The model has no mismatch, and it carries one corner's

@@ -727,8 +727,10 @@ with a trip of 29.3 mA after the search.
 11 Bias
 =======
 
-The comparator, the OTA and the driver take their bias from the bias cell
-(``cells/bias.sp``). An amplifier on an NMOS pair holds ``ref`` at ``vref``
+The bias cell (``cells/bias.sp``) was built to feed the comparator, the OTA
+and the driver, and was then taken out of the guard again (section 11.8),
+so the shipped blocks keep their own resistor bias. The cell and its bench
+remain, with their rows. An amplifier on an NMOS pair holds ``ref`` at ``vref``
 through an NMOS pass device, so 1 uA flows in a 1.2 Mohm rppd. A PMOS mirror
 of that current gives 2 uA into the driver's NMOS diode, and an NMOS mirror
 sinks 2 uA from each of the PMOS diodes of the comparator and the OTA. With
@@ -881,3 +883,68 @@ bias cell at ss, wcs and -40 C, with vdd ramped to 3.0 V in 2 us, reached
 late the outputs stayed at zero until it rose. The guard therefore needs
 ``vref`` with ``vdd``, as the ladder's thresholds did already. No whole-circuit bench with
 ``vref`` late has been run.
+
+11.7 Solver stops on the bias cell
+----------------------------------
+With the bias cell in the guard (commits f3feea6 to the removal), four
+decks stopped with 'timestep too small' that had run before it. Each was rerun from its own deck with one
+option changed at a time, and the change that carried it was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - stop
+     - tried
+     - kept
+   * - guard bench, ss_cold
+     - 49.5 us, the SCR's pnp, between the events
+     - relative tolerance 5e-4
+     - relative tolerance 5e-4, as the trip bench (both events cleared,
+       stop 92.6 ns)
+   * - trip bench, ss_cold
+     - 37.7 us, in the calibration
+     - no KLU, a 5 ns step limit, relative tolerance 2.5e-4 (30.16, 30.38
+       and 30.15 mA)
+     - no KLU (``signoff sim`` at ss_cold 30.16 mA, at tt 29.27 mA)
+   * - model bench, coarse deck, tt
+     - 5.26 us, node vdd, then 29.1 us in the repeated cuts after the
+       ramp's trip
+     - no KLU, 2 ns and 1 ns step limits, the coarse bench's tolerances
+       with and without KLU, and a ramp that drops back to 10 mA once the
+       one-shot has started
+     - the drop-back, the coarse bench's tolerances and no KLU (57.0 mA,
+       68.6 ns)
+   * - load bench, ss_cold
+     - 2.44 us, node vdd, in the power-up
+     - a shunt resistance, KLU, a 5 ns step limit, a 1e-16 F shunt
+       capacitance, the guard bench's options, trapezoidal integration
+     - trapezoidal integration (46.1 mV)
+
+The load deck at ff, wcs passives and -40 C, a crossing outside sign-off,
+stopped at 4.18 us with trapezoidal integration and with the guard bench's
+options, and ran with the old options. It stands as a miss in the crossing
+records.
+
+11.8 Bias cell taken out of the guard
+-------------------------------------
+After the changes of section 11.7, the load bench on the bias cell still
+stopped at node vdd in the power-up, at 3.70 us at tt with the guard bench's
+options and at 2.15 us at tt with trapezoidal integration, at the driver's
+final pull-down of the soft release. The mismatch seeds of the trip bench
+had not been run on the bias cell at all. The comparator, the OTA, the
+driver, their drawings and their benches were therefore returned to their
+resistor bias of commit 635f2bf, where the guard, trip, coarse and
+search-latch benches had run at the corners of sections 10.2 to 10.7, and
+the guard and trip decks went back to their options of that commit. The
+supply dependence of about 24 % (section 11.1) stays, and the wiring of the
+bias cell stands in the pending list.
+
+The load bench at tt then stopped at 3.56 us with its old options on the
+resistor bias too, at the same pull-down, so that stop came with the coarse
+pair and the two-stage comparator and not with the bias cell. Trapezoidal
+integration (41.4 mV) and a 2 ns step limit (41.4 mV) both carried it, and
+the bench now uses trapezoidal integration. The model's coarse deck with the
+drop-back ramp stopped at 33.1 us with KLU at 3 ns, and ran at 2.5 ns with
+the coarse bench's tolerances, with and without KLU (57.0 mA, 69.2 ns). It
+keeps the default solver.

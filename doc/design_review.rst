@@ -243,7 +243,80 @@ guard.
      - Left for the drawing of the whole guard.
      - signoff labels of the guard rows
 
-4 Recorded runs
+4 Review of the threshold with margin
+=====================================
+
+The fourth review read the landing of commit b272aff and reran its CI in a
+fresh clone, with a weaker bench SCR card in the search-latch bench. The
+table gives its findings, the fix taken here and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The comparator had three pair stages, a fourth gain stage and an
+       inverter on rhigh loads, not the two-stage block of the guard.
+     - serious
+     - Two gain stages and an output inverter on rppd loads, with the
+       hysteresis switched in once the first stage has tripped, so the
+       rising point stays at the tap (design notes 10.2). The cell is
+       redrawn, and its bench drives it through the tap's 100 kohm and the
+       filter's 40 kohm and 1 pF.
+     - comparator bench at every corner (delays at 10, 20 and 50 mV,
+       hysteresis, crest excess); own row comparator_hysteresis on the
+       extracted view in ``signoff/drawn.toml``
+   * - H2
+     - The coarse trip ran from 53.9 to 85.1 mA over the corners, and a
+       70 mA latch at ff_hot in the search was cut only after 32 us.
+     - serious
+     - A PMOS pair in the driver compares vsense with a fixed point of the
+       ladder half a code below tap 15, so the coarse threshold follows the
+       converter's gain (design notes 10.3). A weak bench SCR card latches
+       at 60 to 70 mA with the header closed, and the search-latch bench
+       runs it at every corner (design notes 10.5, 10.7).
+     - own rows coarse_trip (50 to 65 mA), coarse_quiet, scr_weak_latched
+       and search_latch_stop; planted fault coarse_wrong_tap
+   * - H3
+     - The calibrated trip sat 0.21 mA above the 22 mA floor over the
+       ss_hot seeds, because two codes were only 2.5 mA there, and the
+       comparator's and driver's biases followed vdd.
+     - serious
+     - The converter's gain is 10 mV/mA and the ladder's code 36 mV, so two
+       codes are about 7 mA (design notes 10.1). A bias cell holds vref
+       across an rppd resistor and feeds the comparator, OTA and driver.
+     - own rows calibrated_trip_band and calibrated_trip_band_mismatch_ss_hot
+       (24 to 40 mA), the bias bench's rows; ``make mismatch``
+   * - H4
+     - Three failure exits left code 31, whose trip lies above 45 mA, and
+       the datasheet did not say what the host must do with fail.
+     - moderate
+     - Every failure exit leaves code 10, the reset code, and settles at it
+       before mask falls (design notes 9.12). The datasheet gives each
+       exit's code, its trip and the host's action, and the current that
+       the footer cannot see.
+     - logic bench cases for each exit (``tests/logic.sh``)
+   * - H5
+     - The datasheet described earlier circuits and an earlier run.
+     - moderate
+     - The README, the datasheet and this review take their figures from
+       one clean-clone CI run, and the plots and crossings are rerun on the
+       shipped cells.
+     - the runs named in each document
+   * - H6
+     - CI took 46 min, and the sense loop margin did not cover the latch
+       range.
+     - note
+     - The loop bench also runs at 100 and 150 mA. The bench times are
+       recorded in the README.
+     - own row sense_loop_margin_latch; bench-time table
+
+5 Recorded runs
 ===============
 
 The reclose and powerup benches have no rows. ``make reclose`` and

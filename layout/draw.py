@@ -737,7 +737,12 @@ def draw_ota(path):
     channel.tap("out", top.y, top.x)
     channel.tap("vss", bottom.y, bottom.x)
 
-    channel.draw(["vss_dom", "kelvin", "sense", "isense", "vdd", "vss", "pbias"])
+    # bias resistor, 2200 um in 50 segments
+    length = 44.0
+    first, last, _ = resistor(drawing, max(pmos.right, nmos.right) + 2.5, bottom.y + 1.0 - length, 0.5, [length] * 50)
+    resistor_taps(drawing, channel, first, last, "pbias", "vss")
+
+    channel.draw(["vss_dom", "kelvin", "sense", "isense", "vdd", "vss"])
     drawing.write(path)
     return drawing
 
@@ -855,7 +860,12 @@ def draw_comparator(path):
         x = right + 1.5
     channel.tap("vss", ground.y, ground.x)
 
-    channel.draw(["inp", "inn", "out", "vdd", "vss", "pbias"])
+    # bias resistor, 2200 um in 50 segments
+    length = 44.0
+    first, last, _ = resistor(drawing, x + 1.0, floor, 0.5, [length] * 50)
+    resistor_taps(drawing, channel, first, last, "pbias", "vss")
+
+    channel.draw(["inp", "inn", "out", "vdd", "vss"])
     drawing.write(path)
     return drawing
 

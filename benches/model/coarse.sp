@@ -1,7 +1,6 @@
 * coarse.sp    coarse trip threshold and delay
 
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -30,8 +29,7 @@ xdomain  vdd_dom vss_dom  bench_domain
 
 * domain current, 2 ns edges
 * The ramp drops back to 10 mA once the one-shot has started on it, so the
-* run ends without the repeated cuts, which stopped it with 'timestep too
-* small' at node vdd and measure nothing.
+* run ends without the repeated cuts, which measure nothing.
 vdemand  demand 0  pwl(0 0  {tstep-1u} 0  {tstep-1u+tedge} 10m
 + {tstep} 10m  {tstep+tedge} {10m+istep}  {tstep+500n} {10m+istep}  {tstep+500n+tedge} 10m
 + {tramp} 10m  {tslow} 40m  {tstop} 100m)
@@ -45,8 +43,7 @@ rseen    seen 0  1g
 * sense path, footer current in vfooter
 vfooter  vss_dom foot  0
 xfooter  foot sense vdd 0  footer
-xota     foot sense sense isense pbias vdd 0  ota
-xbota    pbias 0  bench_bias_sink
+xota     foot sense sense isense vdd 0  ota
 xconv    isense vsense reclose vdd 0  converter
 
 * coarse reference, the ladder at code 0
@@ -57,8 +54,7 @@ xladder  vref 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vth vcoarse 0  ladder
 vcmp     cmp 0  0
 rmask    mask 0  1k
 rmask_b  mask_b vdd  1k
-xdriver  cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose bias vdd vdd_core 0  driver
-xbdrv    bias vdd  bench_bias_source
+xdriver  cmp vsense vcoarse mask mask_b gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
 xheader  vdd_dom gate replica vdd  header
 
 * wire loads of the top cell
@@ -76,11 +72,9 @@ carmed   armed 0  5f
 * Run
 * ------------------------------------------------------------------------------
 * With the coarse trip in the driver, step limits of 4 and 5 ns stopped runs
-* with 'timestep too small' at node vdd. With the driver on a 2 uA source in
-* place of its resistor, 3 ns stopped at tt in the repeated cuts after the
-* slow ramp's trip, and 2.5 ns with KLU carried the bench until the coarse
-* point moved. The default sparse solver with the coarse bench's tolerances
-* carries it now.
+* with 'timestep too small' at node vdd, and 3 ns with KLU carried the bench
+* until the coarse pair came in. It now runs at 2.5 ns with the coarse
+* bench's tolerances and the default sparse solver.
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .csparam tstep = {tstep}
 .csparam tramp = {tramp}

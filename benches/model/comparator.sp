@@ -1,7 +1,6 @@
 * comparator.sp    switching points and delay at the fixed code
 
 .include $ROOT/benches/include/codes.sp
-.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -46,8 +45,7 @@ rsense   sense_src vsense  20k
 cwire_vsense  vsense  0  20f
 cwire_vth     vth     0  30f
 
-xcmp     vsense vth cmp pbias vdd 0  comparator
-xbias    pbias 0  bench_bias_sink
+xcmp     vsense vth cmp vdd 0  comparator
 
 * next stage, the wire and the six driver gates on cmp, estimated
 ccmp     cmp 0  50f

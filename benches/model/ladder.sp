@@ -1,7 +1,6 @@
 * ladder.sp    threshold tap at every code
 
 .include $ROOT/benches/include/codes.sp
-.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -42,8 +41,7 @@ xladder  vref sel4 sel4_b sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vth vc
 
 * next stage, the comparator with its sense input low
 vsense   vsense 0  0.2
-xcmp     vsense vth cmp pbias vdd 0  comparator
-xbias    pbias 0  bench_bias_sink
+xcmp     vsense vth cmp vdd 0  comparator
 ccmp     cmp 0  50f
 
 * wire loads of the top cell

@@ -1,7 +1,6 @@
 * sense.sp    sense path gain, offset and step response
 
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -41,16 +40,14 @@ vreclose reclose_src 0  pwl(0 0  {t0+4*tlevel+100n} 0  {t0+4*tlevel+105n} {vdd}
 rreclose reclose_src reclose  1k
 
 xfooter  vss_dom sense vdd 0  footer
-xota     vss_dom sense sense isense pbias_ota vdd 0  ota
-xbota    pbias_ota 0  bench_bias_sink
+xota     vss_dom sense sense isense vdd 0  ota
 xconv    isense vsense reclose vdd 0  converter
 
 * next stage, the comparator against a mid-scale tap through the ladder's
 * output resistance
 vtap     tap 0  0.5
 rtap     tap vth  100k
-xcmp     vsense vth cmp pbias_cmp vdd 0  comparator
-xbcmp    pbias_cmp 0  bench_bias_sink
+xcmp     vsense vth cmp vdd 0  comparator
 ccmp     cmp 0  50f
 
 * wire loads of the top cell

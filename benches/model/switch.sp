@@ -48,11 +48,7 @@ xshiftm  mask mask_h mask_hb vdd vdd_core 0  level_shifter reset=0
 
 * The coarse trip is held off with vsense at 0 V and its reference at vdd, so
 * the cut follows cmp alone. The coarse deck takes the coarse trip's own figures.
-xdriver  cmp 0 vdd mask_h mask_hb gate replica vdd_dom trip armed reclose bias vdd vdd_core 0  driver
-
-* the bias cell itself, so the driver's bias follows vdd through the power-up
-* as in the guard, with its unused sinks on vdd
-xbias    vref bias_ref bias_ref vdd vdd bias vdd 0  bias
+xdriver  cmp 0 vdd mask_h mask_hb gate replica vdd_dom trip armed reclose vdd vdd_core 0  driver
 
 * next stages, the converter's shunt gate and the logic inputs
 creclose reclose 0  20f

@@ -1,7 +1,6 @@
 * threshold.sp    sense voltage against current and ladder taps against code
 
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/bias.sp
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -15,8 +14,7 @@ idomain  vdd_dom_n vss_dom  10m
 vdomain  vdd_dom_n 0  0
 vreclose reclose 0  0
 xfooter  vss_dom sense vdd 0  footer
-xota     vss_dom sense sense isense pbias vdd 0  ota
-xbias    pbias 0  bench_bias_sink
+xota     vss_dom sense sense isense vdd 0  ota
 xconv    isense vsense reclose vdd 0  converter
 
 * ladder with ideal selects, decoded from the code as a voltage
