@@ -947,4 +947,7 @@ integration (41.4 mV) and a 2 ns step limit (41.4 mV) both carried it, and
 the bench now uses trapezoidal integration. The model's coarse deck with the
 drop-back ramp stopped at 33.1 us with KLU at 3 ns, and ran at 2.5 ns with
 the coarse bench's tolerances, with and without KLU (57.0 mA, 69.2 ns). It
-keeps the default solver.
+keeps the default solver. The model's comparator deck then stopped at
+1.10 us in the supply ramp, and runs with the coarse bench's tolerances
+(switching points 0.3722 and 0.3547 V, delays 12.8 and 17.1 ns), as it did
+with trapezoidal integration.

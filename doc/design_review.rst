@@ -288,10 +288,13 @@ table gives its findings, the fix taken here and what covers each.
        comparator's and driver's biases followed vdd.
      - serious
      - The converter's gain is 10 mV/mA and the ladder's code 36 mV, so two
-       codes are about 7 mA (design notes 10.1). A bias cell holds vref
-       across an rppd resistor and feeds the comparator, OTA and driver.
+       codes are about 7 mA (design notes 10.1). A bias cell that holds vref
+       across an rppd resistor is built, but it is not yet wired to the
+       comparator, OTA and driver, whose decks stopped in the simulator with
+       it (design notes 11.7, 11.8). The wiring stands in the pending list.
      - own rows calibrated_trip_band and calibrated_trip_band_mismatch_ss_hot
-       (24 to 40 mA), the bias bench's rows; ``make mismatch``
+       (24 to 40 mA), the bias bench's rows on the cell alone; ``make
+       mismatch`` at tt
    * - H4
      - Three failure exits left code 31, whose trip lies above 45 mA, and
        the datasheet did not say what the host must do with fail.

@@ -53,7 +53,9 @@ ccmp     cmp 0  50f
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* The default tolerances stopped the supply ramp at tt at node vdd once the
+* ladder had its coarse point. The coarse bench's carry it.
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .csparam t0 = {t0}
 .csparam tpeak = {tpeak}
 .csparam tback = {tback}

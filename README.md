@@ -13,8 +13,9 @@ the driver compares the same filtered sense voltage with a fixed point of the
 threshold ladder, half a code below tap 15, so it cuts near 57 mA of footer
 current at tt whatever the code. It cuts a latch that begins during the
 search, and the controller then searches again. The threshold chain runs at
-10 mV per mA of domain current into 32 ladder taps of 36 mV, and a bias cell
-feeds the comparator, the OTA and the driver from `vref`.
+10 mV per mA of domain current into 32 ladder taps of 36 mV. A bias cell
+that would feed the comparator, the OTA and the driver from `vref` is built
+and tested on its own, and is not yet wired into the guard.
 
 ```
   vdd ──┬──────────────────────────────────────────────────────────────┐
@@ -30,8 +31,8 @@ feeds the comparator, the OTA and the driver from `vref`.
   vss ─────────┘
 ```
 
-The drawing leaves out the bias cell and the driver's coarse inputs,
-`vsense` and the ladder's coarse point `vcoarse`. Every analog block is a
+The drawing leaves out the driver's coarse inputs, `vsense` and the
+ladder's coarse point `vcoarse`. Every analog block is a
 hand-written SPICE subcircuit on the kit's sg13_hv MOS devices, rppd
 resistors and cmim capacitors, in `cells/`. The top cell `cells/delis.sp`
 only wires them. The calibration logic is in `rtl/` and runs
