@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model"
 
-# Code 9 is used by the transistors and the model alike. Its static trip, about
-# 24.1 mA at tt, is the nearest of all codes to the 24.7 mA that the guard
-# bench reaches by calibration at tt.
+# Code 9 is used by the transistors and the model alike. Its static trip is
+# about 36.5 mA at tt (model bench at commit 5d7fb48), two codes above the code 7
+# that the guard bench reaches by calibration at tt.
 EVENT_CODE = 9
 
 # Limits by count: a run past these is a failure, not a result.
