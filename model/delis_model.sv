@@ -6,14 +6,14 @@
 
 // The defaults are the figures that model/run.py extracted from the block decks
 // at tt on the drawn core and header (signoff sim of the model bench at tt,
-// commit 5d7fb48); the model bench passes each corner's own figures instead.
+// commit b3d8fca); the model bench passes each corner's own figures instead.
 module delis_model #(
     // time step
     parameter real STEP_NS               = 0.25,     // ns
 
     // supply, domain and switches
     parameter real VDD_FULL_V            = 3.3,      // V, supply at which load_ma and workload_ma are drawn
-    parameter real VDD_ON_V              = 2.05,     // V, supply at which the power-up hold starts timing
+    parameter real VDD_ON_V              = 1.60,     // V, supply at which the power-up hold starts timing
     parameter real R_SUPPLY_OHM          = 1.0,      // ohm, bench supply
     parameter real R_HEADER_OHM          = 2.63,     // ohm, header fully on
     parameter real R_FOOTER_OHM          = 1.51,     // ohm, footer
@@ -21,34 +21,34 @@ module delis_model #(
     parameter real FOLD_V                = 0.3,      // V, fold-back of the workload current
 
     // threshold
-    parameter real TAP_LOW_V             = 0.0500,   // V, ladder tap at code 0
-    parameter real TAP_STEP_V            = 0.03599,  // V per code
-    parameter real SENSE_GAIN_V_PER_MA   = 0.00981,  // V per mA of footer current
-    parameter real SENSE_OFFSET_V        = 0.0142,   // V at zero current
-    parameter real RECLOSE_GAIN_V_PER_MA = 0.00740,  // V per mA, from the cut to the final pull-down
-    parameter real RECLOSE_OFFSET_V      = 0.0110,   // V, from the cut to the final pull-down
-    parameter real CMP_OFFSET_V          = -0.01050, // V, middle of the switching points less the tap
-    parameter real CMP_HYST_V            = 0.01755,  // V, rising less falling switching point
-    parameter real COARSE_MA             = 57.0,     // mA of footer current, coarse trip threshold
+    parameter real TAP_LOW_V             = 0.2402,   // V, ladder tap at code 0
+    parameter real TAP_STEP_V            = 0.02771,  // V per code
+    parameter real SENSE_GAIN_V_PER_MA   = 0.01951,  // V per mA of footer current
+    parameter real SENSE_OFFSET_V        = 0.0286,   // V at zero current
+    parameter real RECLOSE_GAIN_V_PER_MA = 0.01468,  // V per mA, from the cut to the final pull-down
+    parameter real RECLOSE_OFFSET_V      = 0.0219,   // V, from the cut to the final pull-down
+    parameter real CMP_OFFSET_V          = 0.00137,  // V, middle of the switching points less the tap
+    parameter real CMP_HYST_V            = 0.01215,  // V, rising less falling switching point
+    parameter real COARSE_MA             = 69.7,     // mA of footer current, coarse trip threshold
 
     // timing
-    parameter real SENSE_DELAY_NS        = 9.1,      // ns, pure delay of the sense path
-    parameter real SENSE_TAU_NS          = 55.5,     // ns, first-order time constant of the sense path
-    parameter real CMP_RISE_NS           = 12.8,     // ns, comparator delay, rising
-    parameter real CMP_FALL_NS           = 17.1,     // ns, comparator delay, falling
-    parameter real COARSE_NS             = 69.2,     // ns, footer current crossing COARSE_MA to the one-shot
+    parameter real SENSE_DELAY_NS        = 9.2,      // ns, pure delay of the sense path
+    parameter real SENSE_TAU_NS          = 55.1,     // ns, first-order time constant of the sense path
+    parameter real CMP_RISE_NS           = 17.9,     // ns, comparator delay, rising
+    parameter real CMP_FALL_NS           = 61.7,     // ns, comparator delay, falling
+    parameter real COARSE_NS             = 67.9,     // ns, footer current crossing COARSE_MA to the one-shot
     parameter real CUT_NS                = 2.11,     // ns, comparator rise to header current below 1 mA
-    parameter real OFFTIME_NS            = 770.6,    // ns, comparator fall to the end of the hold
-    parameter real DEAD_NS               = 231.0,    // ns, end of the hold to header conduction
+    parameter real OFFTIME_NS            = 771.0,    // ns, comparator fall to the end of the hold
+    parameter real DEAD_NS               = 230.0,    // ns, end of the hold to header conduction
     parameter real RAMP_V_PER_US         = 5.08,     // V/us, domain ramp of the soft release
-    parameter real FINAL_NS              = 673.8,    // ns, domain at 95% of vdd to the final pull-down
+    parameter real FINAL_NS              = 674.0,    // ns, domain at 95% of vdd to the final pull-down
 
     // bench SCR
     parameter real SCR_REGEN_NS          = 9.9,      // ns, trigger to half the latched current
     parameter real SCR_HOLD_V            = 1.73,     // V, lowest voltage of the latched line
     parameter real SCR_HOLD_MA           = 33.3,     // mA, current at SCR_HOLD_V
     parameter real SCR_RON_OHM           = 18.0,     // ohm, slope of the latched line
-    parameter real SCR_STORAGE_NS        = 224.3     // ns, below the holding current before it lets go
+    parameter real SCR_STORAGE_NS        = 224.0     // ns, below the holding current before it lets go
 ) (
     input  real        vdd,          // interface supply at the bench source, V (0 while it is down; it may ramp)
     input  logic       core_on,      // vdd_core present; without it the level shifters give code 10, mask 0
