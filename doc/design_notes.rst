@@ -951,3 +951,18 @@ keeps the default solver. The model's comparator deck then stopped at
 1.10 us in the supply ramp, and runs with the coarse bench's tolerances
 (switching points 0.3722 and 0.3547 V, delays 12.8 and 17.1 ns), as it did
 with trapezoidal integration.
+
+11.9 Trip seeds on the two-stage comparator
+-------------------------------------------
+``make mismatch`` at commit 5d7fb48 ran the 20 seeds of the trip bench at tt
+at a relative tolerance of 5e-4 with KLU. Sixteen ran to the end, with
+calibrated trips of 28.19 to 31.28 mA, and seeds 1, 10, 13 and 20 stopped
+with 'timestep too small', seed 1 at 10.56 us after the raw stair stepped
+back, the others at 37.0 to 42.4 us in the calibration. The four were rerun
+from their own decks. Without KLU, seeds 1, 10 and 20 stopped again, a 5 ns
+step limit stopped seeds 10 and 20, and trapezoidal integration stopped
+seeds 1, 10 and 20, while seed 13 ran with the first two. At a relative
+tolerance of 1e-3 with KLU, as in the guard bench, seeds 1, 10 and 20 ran to
+the end (29.25, 31.28 and 31.54 mA), and the trip bench now runs at 1e-3.
+The ss_hot and ff_hot seeds of that target were not run, and the 16 tt
+seeds were not rerun at 1e-3 before the CI run.
