@@ -322,6 +322,21 @@ table gives its findings, the fix taken here and what covers each.
 5 Recorded runs
 ===============
 
+Most records below were made on earlier circuits, and each names its
+commit. For this landing, ``make crossings`` ran at commit f3feea6, with the
+bias cell wired in, so its figures are not those of the shipped cells. Of
+its 28 runs, 24 met their rows or had none. The misses were the quiescent
+current at ff_hot_low (50.6 uA, whose limit applies at typical only), the
+load bench at ss_cold, which stopped in the supply ramp (section 11.7 of the
+design notes), and the weak SCR card at ss_cold (86.0 mA) and ff_wcs_cold
+(89.7 mA), which cannot latch below its holding current at -40 C. ``make
+mismatch`` ran the 20 tt seeds on the shipped cells at the trip bench's old
+tolerance, with 16 ending at 28.19 to 31.28 mA and four stopping in the
+simulator (design notes 11.9), and was stopped before its ss_hot and ff_hot
+seeds. ``make plots`` ran at commit 2a6100c on the shipped cells, and the
+datasheet's PNGs are its output. ``make drift``, ``make reclose`` and ``make
+powerup`` were not rerun. These reruns stand in the pending list.
+
 The reclose and powerup benches have no rows. ``make reclose`` and
 ``make powerup`` run them and write their figures to ``build/records``. The
 figures below are from the schematic.
