@@ -44,137 +44,82 @@ the calibration sequence, the layout, the model's use and the limits, is
 
 ## Results
 
-The table gives the figures of `signoff run signoff/delis.toml` in `.ci/run`
-of commit ed32f8a, in a fresh clone with an empty HOME on 8 cores. That
-commit predates the current threshold chain, comparator, coarse trip and
-bias cell, so the figures are those of the earlier circuit. Rows added
-since, and rows whose limit or condition has changed, carry no figure. The
-footer, OTA, converter, comparator and header simulate from their extracted
-layouts. The bias cell, ladder, driver and level shifters, and the wires
-between the blocks, are still the schematic with estimated loads, so signoff
-labels every row of the whole guard "on the schematic". The model, logic and flow
-rows come from their own command benches. That run ended SIGNOFF FAIL on
-three benches that stopped in the simulator or read too early: the model's
-switch deck, the coarse bench's workload run at ff_hot and the core-first
-bench with vdd 7 us late at ss_cold and ss_hot (design notes 9.10). Their
-rows, marked below, are from `signoff sim` of the fixed benches at commit
-b3d8fca and bcfaaa4 (model at tt, core-first at ss_cold and ss_hot with
-lead 7u, coarse at the four corners).
+The table gives the figures of `.ci/run` in a fresh clone of commit 2a6100c
+with an empty HOME on 8 cores, read from the runs that `signoff run
+signoff/delis.toml` left in `build/signoff/delis` while it was still
+running (its verdict was not in by the end of this landing). The footer,
+OTA, converter, comparator and header simulate from their extracted
+layouts, and the ladder, driver and level shifters, and the wires between
+the blocks, are the schematic with estimated loads, so signoff labels every
+row of the whole guard "on the schematic". The model, logic and flow rows
+come from their own command benches.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| function_typical (latch events cleared at tt, of two) | at least 2 | 2 | | | | met |
-| function (latch events cleared, of two) | at least 2 | 2 | 2 | 2 | 2 | met |
-| latch_stop (ns) | at most 1000 | 74.8 | 95.2 | 89.8 | 59.0 | met |
-| latch_stop_fast (ns, stretch) | at most 300 | 74.8 | 95.2 | 89.8 | 59.0 | met |
-| recovery (us) | at most 5 | 1.83 | 2.28 | 2.40 | 1.49 | met |
-| no_false_trip (openings in 100 cycles) | at most 0 | 0 | 0 | 0 | 0 | met |
-| normal_drop (mV at 10 mA) | at most 120 | 41.4 | 46.1 | 66.3 | 41.7 | met |
-| threshold (mA, calibrated, static) | 22 to 45 | 25.2 | 23.5 | 23.0 | 25.7 | met |
-| threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 24.24 to 25.67 | | | | met |
-| threshold_uncalibrated (mA, reset code 10, reported) | none | | | | | not in that run |
-| threshold_uncalibrated_mismatch (mA, reset code 10, 20 seeds at tt, reported) | none | | | | | not in that run |
-| quiescent (uA, zero load) | at most 50 | 41.1 | | | | met |
-| scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | | met |
-| scr_latches (mA) | at least 60 | 120.4 | 99.2 | 101.6 | 141.1 | met |
-| scr_holding (V, stretch) | 1.7 to 2.1 | 1.62 | | | | missed |
-| scr_weak_latched (mA, weak card, header held closed, own row) | 60 to 70 | | | | | not in that run |
-| sense_loop_margin (deg, 2 to 45 mA) | at least 45 | 84.5 to 97.8 over all corners | | | | met |
-| sense_loop_margin_latch (deg, 100 and 150 mA, own row) | at least 45 | | | | | not in that run |
-| bias_loop_margin (deg, bias cell's reference loop, own row) | at least 45 | | | | | not in that run |
-| bias_supply (%, largest bias change from 3.0 to 3.6 V, own row) | at most 3 | | | | | not in that run |
-| model_agreement (%, trip time against the transistors) | at most 20 | 0.28 (b3d8fca) | | | | met |
-| model_repeated (events cleared by the model, of ten) | at least 10 | 10 (b3d8fca) | | | | met |
-| logic_bench (failures) | at most 0 | 0 | | | | met |
-| logic_reset (unknown outputs) | at most 0 | 0 | | | | met |
-| flow_routed (route violations) | at most 0 | 0 | | | | met |
-| flow_slack_slow (ns, 5% derate) | at least 0 | 0.33 | | | | met |
-| flow_slack_fast (ns, 5% derate) | at least 0 | 0.11 | | | | met |
-| recovery_busy (us, own row) | at most 5 | 1.87 | 2.35 | 2.47 | 1.51 | met |
-| reclose_busy (trips, own row) | at most 0 | 0 | 0 | 0 | 0 | met |
-| core_first_trip (mA, vdd_core 3 and 7 us ahead, own row) | 22 to 45 | 25.2, 25.2 | 23.5, 23.5 (7 us: bcfaaa4) | 23.0, 23.0 (7 us: bcfaaa4) | 25.7, 25.7 | met |
-| event_latched (mA of SCR current before the cut, own row) | at least 60 | 87.1 | 62.0 | 77.6 | 114.0 | met |
-| threshold_mismatch_ss_hot (mA, 20 seeds at ss_hot, own row) | 22 to 45 | | | 22.21 to 23.24 | | met |
-| calibrated_trip_band (mA, calibrated, static, own row) | 24 to 40 | | | | | not in that run |
-| calibrated_trip_band_mismatch_ss_hot (mA, 20 seeds at ss_hot, own row) | 24 to 40 | | | | | not in that run |
-| crest_margin (mV, own row) | at least 27 | 55.7 | 42.8 | 48.8 | 39.9 | met |
-| crest_margin_mismatch_ss_hot (mV, 20 seeds at ss_hot, own row) | at least 27 | | | 33.0 to 69.6 | | met |
-| search_latch_stop (ns, weak card triggered 8 us into the search, own row) | at most 1000 | | | | | not in that run |
-| search_latch_trip (mA, static trip after that calibration, own row) | 22 to 45 | | | | | not in that run |
-| coarse_trip (mA, slow ramp at code 31 under mask, own row) | 50 to 65 | | | | | not in that run |
-| coarse_cut (ns, 10 to 100 mA step under mask, own row, bcfaaa4) | at most 1000 | 62.9 | 49.1 | 58.1 | 121.5 | met |
-| coarse_quiet (cuts in 100 workload cycles under mask, own row, bcfaaa4) | at most 0 | 0 | 0 | 0 | 0 | met |
+That run is not a sign-off. Commit 8708b39 had set the trip bench to a
+relative tolerance of 1e-3, and at that setting the trip bench stopped with
+'timestep too small' on its nominal runs at tt and ss_cold and on 14 of its
+20 tt seeds. The bench is back at 5e-4 with KLU (design notes 11.9), where
+the four nominal corners ran to the end in `signoff sim` and 16 of the 20 tt
+seeds did in `make mismatch`. Rows marked with a commit come from
+`signoff sim` of the named bench at that commit, on the same cells.
 
-The model and logic rows run once, the model with the parameters of tt; the
-flow times its slow and fast corners itself. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives these figures with their
-conditions. Two planted faults of the guard's configuration were caught in
-that run (one_code_margin and restart_keeps_bits). signoff refused the other
-two (long_timer and wide_coarse_leg), because their rows had no value without
-the fault in that run. wide_coarse_leg went with the coarse leg it widened,
-and coarse_wrong_tap stands in its place (the faults are listed under
-Drawn blocks below).
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| function (latch events cleared, of two) | at least 2 | 2 | 2 | 2 | 2 |
+| latch_stop (ns) | at most 1000 | 72.3 | 91.8 | 86.8 | 59.5 |
+| recovery (us) | at most 5 | 1.79 | 2.23 | 2.35 | 1.45 |
+| no_false_trip (openings in 100 cycles) | at most 0 | 0 | 0 | 0 | 0 |
+| normal_drop (mV at 10 mA) | at most 120 | 41.4 | 46.1 | 66.3 | 41.7 |
+| threshold (mA, calibrated, static; tt, ss_cold, ff_hot from 2c5d5a6) | 22 to 45 | 29.31 | 26.96 | 26.36 | 31.52 |
+| threshold_mismatch (mA, 20 seeds at tt) | 22 to 45 | 16 of 20 at 28.19 to 31.28, 4 stopped (`make mismatch`, 5d7fb48) | | | |
+| threshold_uncalibrated (mA, reset code 10, reported) | none | 40.27 (2c5d5a6) | 37.02 | 36.13 | 43.51 |
+| quiescent (uA, zero load) | at most 50 | 43.06 | | | |
+| scr_latched (mA, 3.0 and 3.6 V) | 60 to 150 | 105.7, 135.0 | | | |
+| scr_latches (mA) | at least 60 | 120.4 | 99.2 | 101.6 | 141.1 |
+| scr_holding (V, stretch) | 1.7 to 2.1 | 1.62 | | | |
+| scr_weak_latched (mA, weak card, own row) | 60 to 70 | 65.7 | 86.0 (pending) | 65.1 | 64.9 |
+| sense_loop_margin and sense_loop_margin_latch (deg, 2 to 150 mA) | at least 45 | 84.5 to 97.8 over all corners and currents | | | |
+| model_agreement (%) | at most 20 | 4.37 | | | |
+| model_repeated (events of ten) | at least 10 | 10 | | | |
+| logic_bench, logic_reset | at most 0 | 0, 0 | | | |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.33 ns, 0.11 ns | | | |
+| recovery_busy (us, own row) | at most 5 | 1.80 | 2.27 | 2.39 | 1.48 |
+| reclose_busy (trips, own row) | at most 0 | 0 | 0 | 0 | 0 |
+| core_first_trip (mA, 3 and 7 us lead, own row; ss_cold at 7 us and ff_hot at 3 us with the bias cell wired in) | 22 to 45 | 29.30, 29.30 | 30.15 (bias cell) | 26.36, 26.36 | 31.40 (bias cell) |
+| event_latched (mA, own row) | at least 60 | 87.1 | 62.0 | 77.6 | 114.0 |
+| calibrated_trip_band (mA, own row) | 24 to 40 | 29.31 | 26.96 | 26.36 | 31.52 |
+| crest_margin (mV, own row) | at least 27 | 71.5 | 64.7 | 67.5 | 77.9 |
+| search_latch_stop (ns, weak card, own row; tt at 64d487f, others at 2c5d5a6) | at most 1000 | 306 | 162 | 206 | 308 |
+| coarse_trip (mA, own row, 64d487f) | 50 to 65 | 57.25 | 52.80 | 51.73 | 62.17 |
+| coarse_cut (ns, own row, 64d487f) | at most 1000 | 73.3 | 76.5 | 86.9 | 72.8 |
+| coarse_quiet (cuts, own row, 64d487f) | at most 0 | 0 | 0 | 0 | 0 |
+| bias_loop_margin (deg, bias cell alone, own row, eab6b73) | at least 45 | 80.5 | 82.0 | 81.6 | 78.7 |
+| bias_supply (%, bias cell alone, own row, eab6b73) | at most 3 | 1.38 | 1.51 | 1.21 | 1.22 |
+
+The core-first figures marked "bias cell" come from runs with the bias cell
+wired in, which has since been taken out (design notes 11.8), and stand
+only as an indication. The seeds at ss_hot, the bias bench rows and the
+planted faults of the guard's configuration had not finished in that run by
+the end of this landing. On the coarse fault's patch, the coarse bench at tt
+gave 29.2 mA (`signoff sim`), outside the coarse_trip row.
 
 ## Margins
 
-The table gives each row's worst value, where it occurs and its margin to
-the limit, from the same runs.
-
-| row | limit | worst | where | margin |
-|---|---|---|---|---|
-| latch_stop | at most 1000 ns | 95.2 ns | ss_cold | 905 ns |
-| recovery | at most 5 us | 2.40 us | ss_hot | 2.60 us |
-| recovery_busy | at most 5 us | 2.47 us | ss_hot | 2.53 us |
-| no_false_trip | at most 0 | 0 | every corner | none to spare |
-| normal_drop | at most 120 mV | 66.3 mV | ss_hot | 53.7 mV |
-| threshold | 22 to 45 mA | 23.0 mA | ss_hot | 1.0 mA |
-| threshold over mismatch | 22 to 45 mA | 22.21 mA | ss_hot, seed 19 (tt seeds 24.24 to 25.67 mA) | 0.21 mA |
-| calibrated_trip_band (own row added since) | 24 to 40 mA | 22.21 mA | ss_hot seeds 22.21 to 23.24 mA and ss_cold 23.5 mA below 24; tt 25.2, ff_hot 25.7, tt seeds 24.24 to 25.67 | missed at ss_hot and ss_cold by up to 1.8 mA |
-| crest_margin | at least 27 mV | 39.9 mV | ff_hot | 12.9 mV |
-| crest margin over mismatch | at least 27 mV | 31.9 mV | tt, seed 18 (ss_hot seeds 33.0 to 69.6 mV) | 4.9 mV |
-| search_latch_stop, weak card | at most 1000 ns | | | |
-| search_latch_trip, weak card | 22 to 45 mA | | | |
-| coarse_trip | 50 to 65 mA | | | |
-| quiescent | at most 50 uA | 41.1 uA | tt | 8.9 uA |
-| scr_latches | at least 60 mA | 99.2 mA | ss_cold | 39.2 mA |
-| event_latched | at least 60 mA | 62.0 mA | ss_cold | 2.0 mA |
-| sense_loop_margin | at least 45 deg | 84.5 deg | ss_hot, 45 mA | 39.5 deg |
-| model_agreement | at most 20 % | 0.28 % | tt | 19.7 points |
-| flow_slack_slow | at least 0 ns | 0.33 ns | slow, hold | 0.33 ns |
-| flow_slack_fast | at least 0 ns | 0.11 ns | fast, hold | 0.11 ns |
-
 The crest margin is the calibrated tap minus the boot workload's crest at
-the comparator input. In that run the calibrated trip missed the 24 to
-40 mA design band at ss_cold and ss_hot, where the sense gain and the
-27.7 mV ladder left 23.0 to 23.5 mA two codes above the workload's crest.
-The threshold chain has since moved to 10 mV per mA and 36 mV codes, so
-two codes are about 6.4 mA at ss_hot (design notes, section 10.1), and the
-band is an own row of sign-off. `make drift` in the same clone applied the
-code calibrated at ss_cold (10) at ss_hot and the code calibrated at tt (10)
-at ff_hot, and neither opened the header in 100 workload cycles
-(`doc/design_review.rst`, section 4). The 20 seeds at ff_hot of
-`make mismatch` were not run for this design and stand in
-`signoff/pending`.
+the comparator input. With 36 mV codes at 10 mV per mA, two codes are about
+7 mA, and the calibrated trip sits at 26.4 to 31.5 mA over the four
+corners, 2.4 mA above the 24 mA design band at the lowest (ss_hot). The
+coarse trip keeps 1.7 mA to its 50 mA floor at ss_hot and 2.8 mA to its
+65 mA ceiling at ff_hot. `make drift` was not rerun for this circuit.
 
 ## Bench times
 
-Each run takes one thread. In the clean-clone run of commit ed32f8a, with
-the runs that signoff starts at once on 8 cores, the benches took these
-times, from the writing of each run's deck to the last write of its log:
-
-| bench | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| guard (s) | 291 | 284 | 273 | 293 |
-| trip (s) | 252 | 237 | 203 | 232 |
-| core_first (s, lead 3 and 7 us) | 283, 277 | 263, 249 | 228, 198 | 235, 221 |
-| search_latch (s) | 281 | 266 | 253 | 303 |
-| coarse (s) | 146 | 147 | 147 | 223 |
-
-The 20 trip seeds took 201 to 329 s each at tt and 188 to 249 s at ss_hot.
-The spec check took 2099 s, and `.ci/run` took 41 min 53 s in all, which
-misses the 30 minute aim: 44 trip runs and 8 core-first runs each spend
-about two thirds of their time in the calibration under the boot workload,
-which they must simulate.
+Each run takes one thread, with the runs that signoff starts at once on 8
+cores. In the CI run of 2a6100c the guard bench took 605 to 746 s a corner,
+against 273 to 293 s on the four-stage comparator (ed32f8a), the trip
+bench's tt seeds 43 to 518 s, the core-first runs 253 to 472 s, the load
+bench 97 to 481 s and the model bench 402 s. The runs are longer with the
+two-stage comparator than with the four-stage cell, so CI is further from
+its 30 minute aim than before (pending list).
 
 ## Drawn blocks
 
@@ -186,31 +131,25 @@ cell, so the wires between blocks keep their estimated loads in
 `cells/delis.sp`. Magic extracts each footer and header finger as its own
 device, and `layout/merge_fingers.py` merges equal fingers before the
 benches run (design notes 7.1). The figures below are from
-`signoff run signoff/drawn.toml` in the clean-clone run of commit ed32f8a,
+`signoff run signoff/drawn.toml` in the clean-clone CI run of commit 2a6100c,
 which ended SIGNOFF PASS with both planted faults caught.
 
 | cell | area (um2) |
 |---|---|
 | footer, 2000 fingers with 2 sense fingers at the centroid | 8371.1 |
 | OTA | 2941.2 |
-| converter | 3637.3 |
-| comparator | 5996.2 |
-| core, the four cells above | 20945.8 |
+| converter | 2961.7 |
+| comparator | 5935.7 |
 | header unit array, 18 units and the replica | 2632.3 |
-
-The converter, OTA and comparator have been redrawn since that run, for the
-new converter gain, the two-stage comparator and the bias cell, so their
-areas differ. Section 7.1 of the datasheet gives the areas of the LVS check
-at commit eab6b73.
 
 The same run gives these rows of the drawn blocks.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| drawn_loop_margin (deg, 2, 10 and 45 mA) | at least 45 | 84.5 | ss_hot, 45 mA |
-| drawn_drop (mV at 10 mA DC) | at most 120 | 66.2 | ss_hot |
-| header_area (um2, reported) | none | 2632.3 | |
-| comparator_hysteresis (mV, extracted comparator through the filter and the tap's source impedance, own row) | 10 to 30 | | not in that run |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| drawn_loop_margin (deg, 2, 10 and 45 mA) | at least 45 | 93.9, 89.1, 84.9 | 93.2, 88.9, 85.1 | 94.1, 88.7, 84.5 | 97.8, 90.1, 84.7 |
+| drawn_drop (mV at 10 mA DC) | at most 120 | 41.3 | 46.0 | 66.2 | 41.6 |
+| comparator_hysteresis (mV, extracted comparator through the filter and the tap's source impedance, own row) | 10 to 30 | 17.65 | 14.45 | 19.38 | 21.63 |
+| header_area (um2, reported) | none | 2632.3 | | | |
 
 The drawn core, from `doc/plot_layout.py`:
 
