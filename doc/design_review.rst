@@ -307,16 +307,19 @@ table gives its findings, the fix taken here and what covers each.
    * - H5
      - The datasheet described earlier circuits and an earlier run.
      - moderate
-     - The README, the datasheet and this review take their figures from
-       one clean-clone CI run, and the plots and crossings are rerun on the
-       shipped cells.
+     - The README takes its figures from the clean-clone CI run of commit
+       2a6100c where that run gave them, and names the ``signoff sim`` runs
+       that stand in elsewhere. The plots are rerun on the shipped cells.
+       The datasheet's figures and the crossings are not yet redone, and
+       stand in the pending list.
      - the runs named in each document
    * - H6
      - CI took 46 min, and the sense loop margin did not cover the latch
        range.
      - note
      - The loop bench also runs at 100 and 150 mA. The bench times are
-       recorded in the README.
+       recorded in the README. CI is not shortened, and its time stands in
+       the pending list.
      - own row sense_loop_margin_latch; bench-time table
 
 5 Recorded runs
