@@ -966,7 +966,7 @@ tolerance of 1e-3 with KLU, as in the guard bench, seeds 1, 10 and 20 ran to
 the end (29.25, 31.28 and 31.54 mA), and the trip bench was set to 1e-3 at
 commit 8708b39 without rerunning the other seeds. In the clean-clone CI run
 of commit 2a6100c that setting stopped the nominal runs at tt (10.56 us) and
-ss_cold (31.9 us) and 12 of the first 20 tt seeds, at 10.6 to 55.7 us, so
+ss_cold (31.9 us) and 14 of the 20 tt seeds, at 10.6 to 55.7 us, so
 the trip bench went back to 5e-4 with KLU, where the four nominal corners
 ran to the end (sections 10.3 to 10.7) and 16 of the 20 tt seeds did. The
 stops follow the comparator's flips (the raw stair's step back and the
