@@ -88,18 +88,19 @@ seeds did in `make mismatch`. Rows marked with a commit come from
 | event_latched (mA, own row) | at least 60 | 87.1 | 62.0 | 77.6 | 114.0 |
 | calibrated_trip_band (mA, own row) | 24 to 40 | 29.31 | 26.96 | 26.36 | 31.52 |
 | crest_margin (mV, own row) | at least 27 | 71.5 | 64.7 | 67.5 | 77.9 |
-| search_latch_stop (ns, weak card, own row; tt at 64d487f, others at 2c5d5a6) | at most 1000 | 306 | 162 | 206 | 308 |
-| coarse_trip (mA, own row, 64d487f) | 50 to 65 | 57.25 | 52.80 | 51.73 | 62.17 |
-| coarse_cut (ns, own row, 64d487f) | at most 1000 | 73.3 | 76.5 | 86.9 | 72.8 |
+| search_latch_stop (ns, weak card, own row; tt at 64d487f, ss_cold and ff_hot at 2c5d5a6 on tap 15) | at most 1000 | 306 | 162 (stopped in the CI run at 13.1 us) | 199 | 308 (stopped in the CI run at 29.9 us) |
+| coarse_trip (mA, own row) | 50 to 65 | 57.25 | 52.80 | 51.73 | 62.17 |
+| coarse_cut (ns, own row) | at most 1000 | 73.3 | 76.5 | 86.9 | 72.8 |
 | coarse_quiet (cuts, own row, 64d487f) | at most 0 | 0 | 0 | 0 | 0 |
-| bias_loop_margin (deg, bias cell alone, own row, eab6b73) | at least 45 | 80.5 | 82.0 | 81.6 | 78.7 |
-| bias_supply (%, bias cell alone, own row, eab6b73) | at most 3 | 1.38 | 1.51 | 1.21 | 1.22 |
+| bias_loop_margin (deg, bias cell alone, own row) | at least 45 | 80.5 | 82.0 | 81.6 | 78.7 |
+| bias_supply (%, bias cell alone, own row) | at most 3 | 1.38 | 1.51 | 1.21 | 1.22 |
 
 The core-first figures marked "bias cell" come from runs with the bias cell
 wired in, which has since been taken out (design notes 11.8), and stand
-only as an indication. The seeds at ss_hot, the bias bench rows and the
-planted faults of the guard's configuration had not finished in that run by
-the end of this landing. On the coarse fault's patch, the coarse bench at tt
+only as an indication. In the same run the search-latch bench stopped with
+'timestep too small' at ss_cold and ff_hot, and 4 of the 20 ss_hot trip
+seeds stopped as well. The planted faults of the guard's configuration had
+not finished in that run by the end of this landing. On the coarse fault's patch, the coarse bench at tt
 gave 29.2 mA (`signoff sim`), outside the coarse_trip row.
 
 ## Margins
