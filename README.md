@@ -47,7 +47,8 @@ the calibration sequence, the layout, the model's use and the limits, is
 The table gives the figures of `.ci/run` in a fresh clone of commit 2a6100c
 with an empty HOME on 8 cores, read from the runs that `signoff run
 signoff/delis.toml` left in `build/signoff/delis` while it was still
-running (its verdict was not in by the end of this landing). The footer,
+running. Its spec check of the guard ended FAIL, with 29 of 37 rows passed
+in 2985 s, and its faults had not finished by the end of this landing. The footer,
 OTA, converter, comparator and header simulate from their extracted
 layouts, and the ladder, driver and level shifters, and the wires between
 the blocks, are the schematic with estimated loads, so signoff labels every
@@ -57,7 +58,7 @@ come from their own command benches.
 That run is not a sign-off. Commit 8708b39 had set the trip bench to a
 relative tolerance of 1e-3, and at that setting the trip bench stopped with
 'timestep too small' on its nominal runs at tt and ss_cold and on 14 of its
-20 tt seeds. The bench is back at 5e-4 with KLU (design notes 11.9), where
+20 tt seeds, and its nominal ff_hot run printed no trip. The bench is back at 5e-4 with KLU (design notes 11.9), where
 the four nominal corners ran to the end in `signoff sim` and 16 of the 20 tt
 seeds did in `make mismatch`. Rows marked with a commit come from
 `signoff sim` of the named bench at that commit, on the same cells.
