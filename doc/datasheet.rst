@@ -220,7 +220,9 @@ ed32f8a (core-first with vdd 7 us late at ss_cold and ss_hot from ``signoff
 sim`` at bcfaaa4). Those commits predate the current
 threshold chain, comparator and coarse trip, so the figures are
 those of the earlier circuit, and rows added since, or whose condition has
-changed, carry no figure. The benches run on transistors: the footer, OTA,
+changed, carry no figure. The calibrated trip of 4.2 and the seed figures
+under its table are the exception. They are of the shipped cells, from the
+runs named there. The benches run on transistors: the footer, OTA,
 converter, comparator and header from their extracted layouts (capacitance
 only, fingers merged), and the ladder, the driver and the
 level shifters from the schematic with estimated wire loads. signoff labels
@@ -329,12 +331,14 @@ run at commit 27e9eb5.
      - load
    * - trip current, calibrated
      - static, after calibration, header masked, DC steps of 0.25 mA
+       (ss_hot from the clean-clone CI run of 2a6100c, the other corners
+       from ``signoff sim`` at 2c5d5a6)
      - 22 to 45
      - mA
-     - 25.2
-     - 23.5
-     - 23.0
-     - 25.7
+     - 29.31
+     - 26.96
+     - 26.36
+     - 31.52
      - trip
    * - trip current, vdd_core first
      - vdd_core and reset 3 and 7 us ahead of vdd
@@ -436,9 +440,9 @@ run at commit 27e9eb5.
      -
      - search_latch
 
-Over 20 fixed mismatch seeds of the trip bench, the calibrated trip is
-24.24 to 25.67 mA at tt and 22.21 to 23.24 mA at ss_hot, and the crest
-margin 31.9 to 72.3 mV at tt and 33.0 to 69.6 mV at ss_hot.
+Of the 20 fixed mismatch seeds of the trip bench at tt (``make mismatch``
+at commit 5d7fb48), 16 gave a calibrated trip of 28.19 to 31.28 mA, and
+seeds 1, 10, 13 and 20 stopped in the simulator before their figure.
 
 The coarse trip is a fixed voltage, the ladder's coarse point of 0.572 V,
 over the same sense gain as the calibrated trip, so it follows the converter
@@ -1016,14 +1020,15 @@ The guard is used within these limits, each found by a bench of this
 project.
 
 - **Threshold margin at the slow hot corner.** The calibrated trip is lowest
-  at ss_hot, 22.7 mA against the lower limit of 22 mA, and 22.02 mA in the
-  worst of 20 mismatch seeds there (``make mismatch``, commit be43296). The
-  calibration adds two codes of 36 mV, about 3.6 mA of domain current each,
-  to the lowest clean code, so the trip follows the boot workload rather
-  than a fixed current.
-- **Threshold over mismatch at tt.** One of the 20 mismatch seeds of the
-  trip bench at tt stops in the simulator before its figure (section 4);
-  its threshold is unknown.
+  at ss_hot, 26.36 mA against the lower limit of 22 mA, in the clean-clone
+  CI run of commit 2a6100c. In that run 16 of the 20 mismatch seeds at
+  ss_hot met the design band of 24 to 40 mA, and 4 stopped in the simulator
+  before their figure. The calibration adds two codes of 36 mV, about
+  3.6 mA of domain current each, to the lowest clean code, so the trip
+  follows the boot workload rather than a fixed current.
+- **Threshold over mismatch at tt.** Four of the 20 mismatch seeds of the
+  trip bench at tt stop in the simulator before their figure (section 4.2),
+  so their threshold is unknown.
 - **Latched current at the cut.** The bench SCR carries 62.0 mA just before
   the cut at ss_cold, close to its 60 mA bound; a weaker latch reaches the
   threshold later or not at all. The guard cuts on current, so a latch
@@ -1061,6 +1066,7 @@ project.
   level shifters are schematic, and the wires between the blocks estimated
   loads, until they are drawn.
 - **Model.** The model has no mismatch, and it carries one corner's
-  parameters at a time: the defaults are tt, and the model bench prints the
-  other corners' sets. It steps at a fixed 0.25 ns, so edges shorter than
+  parameters at a time. The defaults are the tt figures of an earlier
+  circuit (section 8.3), and the model bench prints the set of the shipped
+  cells at each corner. It steps at a fixed 0.25 ns, so edges shorter than
   that are not resolved.

@@ -321,6 +321,13 @@ table gives its findings, the fix taken here and what covers each.
        recorded in the README. CI is not shortened, and its time stands in
        the pending list.
      - own row sense_loop_margin_latch; bench-time table
+   * - H7
+     - The datasheet gave the earlier circuit's calibrated trip as the
+       guard's.
+     - moderate
+     - Table 4.2 and section 9 give the shipped cells' trip and seeds, each
+       with its run, and name the model defaults the earlier circuit's.
+     - the runs named there
 
 5 Recorded runs
 ===============
