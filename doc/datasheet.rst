@@ -1021,9 +1021,9 @@ project.
 
 - **Threshold margin at the slow hot corner.** The calibrated trip is lowest
   at ss_hot, 26.36 mA against the lower limit of 22 mA, in the clean-clone
-  CI run of commit 2a6100c. In that run 16 of the 20 mismatch seeds at
-  ss_hot met the design band of 24 to 40 mA, and 4 stopped in the simulator
-  before their figure. The calibration adds two codes of 36 mV, about
+  CI runs of commits 2a6100c and f07aa71. Over the 20 mismatch seeds at
+  ss_hot it is 25.83 to 28.50 mA, inside the design band of 24 to 40 mA,
+  in the run of f07aa71, where every seed ran. The calibration adds two codes of 36 mV, about
   3.6 mA of domain current each, to the lowest clean code, so the trip
   follows the boot workload rather than a fixed current.
 - **Threshold over mismatch at tt.** Four of the 20 mismatch seeds of the
