@@ -1023,9 +1023,9 @@ project.
   at ss_hot, 26.36 mA against the lower limit of 22 mA, in the clean-clone
   CI runs of commits 2a6100c and f07aa71. Over the 20 mismatch seeds at
   ss_hot it is 25.83 to 28.50 mA, inside the design band of 24 to 40 mA,
-  in the run of f07aa71, where every seed ran. The calibration adds two codes of 36 mV, about
-  3.6 mA of domain current each, to the lowest clean code, so the trip
-  follows the boot workload rather than a fixed current.
+  in the run of f07aa71, where every seed ran. The calibration adds two
+  codes of 36 mV, about 3.6 mA of domain current each, to the lowest clean
+  code, so the trip follows the boot workload rather than a fixed current.
 - **Threshold over mismatch at tt.** Four of the 20 mismatch seeds of the
   trip bench at tt stop in the simulator before their figure (section 4.2),
   so their threshold is unknown.
